@@ -1,0 +1,53 @@
+# berthquad: netlists from the xschem leaves, the main job, tests and sign-off.
+# `make` netlists the leaves and runs the whole macro at typical (benches/main.sp).
+# `make test` builds everything from source, runs pytest, then `signoff run` on each
+# configuration in signoff/, then prints signoff/pending.
+
+SHELL    := bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES   := xcore varactor capbank headsrc buffer detector
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists rtl build main test pytest signoff pending clean
+
+all: main
+
+netlists: $(NETLISTS)
+
+# wake_seq for ngspice's d_cosim (Icarus, simulation="ivlng"), loaded by benches/wake.sp.
+rtl: build/wake_seq.vvp
+build/wake_seq.vvp: rtl/wake_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+build: netlists rtl
+
+# xschem needs $HOME/.xschem (CI runs with an empty HOME); undo in memory lets many start at once.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o $(@D) -N $(@F) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* is incomplete"; cat $(@D)/$*.log; exit 1; }
+
+# The main job: the whole macro at typical, band code 4, Vtune 0.6 V, started in the Q-leading
+# sequence: prints frequency, quadrature lag, swings and supply current.
+main: build
+	signoff sim signoff/berthquad.toml quad --corner typ --at vtune=0.6 --samples 0
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: build
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: build pytest signoff pending
+
+clean:
+	rm -rf build

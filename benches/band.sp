@@ -1,0 +1,80 @@
+band: berthquad band codes at Vtune 0.2 and 1.0 V: margin by which the best code covers 2400 to 2483.5 MHz
+* Row band_coverage at every corner. Each point is a 40 ns run from a quadrature start (a decaying
+* burst into each tank, Q 90 deg behind I), frequency over its last 20 ns, good to about 1 MHz (DR-10).
+* The search runs at most three codes (six points): code 4; then the code whose range the first one's
+* centre points to (35 MHz a code); then the neighbour of the better one towards the uncovered edge.
+* benches/measure.py band reads band_c<code>_v<02|10>.txt and prints cover_margin_mhz (the best code's
+* smaller margin to the two band edges) and best_code.
+.param en_core=1 en_buf=1 code=4 vtune=0.6
+.include macro_fixture.spice
+iki xdut.in xdut.ip sin(0 3m 2.44g 0 1e9 0)
+ikq xdut.qn xdut.qp sin(0 3m 2.44g 0 1e9 -90)
+.control
+save v(xdut.ip) v(xdut.in)
+set wr_singlescale
+set wr_vecnames
+let fhi = vector(8)*0
+let flo = vector(8)*0
+let tried = vector(8)*0
+let c = 4
+let npass = 0
+while npass < 3
+  let tried[c] = 1
+  alterparam code = $&c
+  alterparam vtune = 0.2
+  reset
+  tran 2p 40n 0 2p
+  meas tran ta when v(xdut.ip)=v(xdut.in) rise=50
+  meas tran tb when v(xdut.ip)=v(xdut.in) rise=90
+  let fhi[c] = 40/(tb-ta)/1e6
+  let vi_tank = v(xdut.ip) - v(xdut.in)
+  set fn = band_c{$&c}_v02.txt
+  wrdata $fn vi_tank
+  alterparam vtune = 1.0
+  reset
+  tran 2p 40n 0 2p
+  meas tran ta when v(xdut.ip)=v(xdut.in) rise=50
+  meas tran tb when v(xdut.ip)=v(xdut.in) rise=90
+  let flo[c] = 40/(tb-ta)/1e6
+  let vi_tank = v(xdut.ip) - v(xdut.in)
+  set fn = band_c{$&c}_v10.txt
+  wrdata $fn vi_tank
+  * next code: a higher code adds capacitance and lowers the range
+  let above = fhi[c] - 2483.5
+  let below = 2400 - flo[c]
+  if npass = 0
+    let step = ((fhi[c] + flo[c])/2 - 2441.75)/35
+    let nc = c + floor(step + 0.5)
+  else
+    if above < below
+      let nc = c - 1
+    else
+      let nc = c + 1
+    end
+  end
+  if nc < 0
+    let nc = 0
+  end
+  if nc > 7
+    let nc = 7
+  end
+  if tried[nc] = 1
+    if above < below
+      let nc = c - 1
+    else
+      let nc = c + 1
+    end
+  end
+  if nc < 0
+    break
+  end
+  if nc > 7
+    break
+  end
+  if tried[nc] = 1
+    break
+  end
+  let c = nc
+  let npass = npass + 1
+end
+.endc

@@ -1,0 +1,467 @@
+#!/usr/bin/env python3
+"""berthquad's one measurement module: phase, frequency, amplitude and time figures from the
+waveforms that the bench decks write with ngspice's wrdata (numpy only).
+
+Library (every function raises MeasureError when it cannot measure; nothing returns a silent 0):
+    read_wrdata(path, names, min_rows)   columns of a wrdata text file with a header of names
+    crossings(t, y, level, edge)         interpolated level crossings, edge "rise", "fall" or "both"
+    frequency(t, y, t0, t1, level)       mean frequency from rising crossings in a window
+    cycle_lags(t, a, b, level)           lag of b behind a in degrees, one value a cycle of b
+    lag_deg(t, a, b, t0, t1, level)      the same, averaged over a window (circular mean)
+    wrap_deg(x)                          an angle wrapped to (-180, 180]
+    cycle_amplitude(t, y, level)         half peak-to-peak of each cycle between rising crossings
+    envelope(t, y, period, t0, t1)       half peak-to-peak in consecutive windows of one period
+    moving_average(t, y, width)          mean over a trailing window, for ripple on a current
+    settling_time(t, x, lo, hi, t0)      first time after which x stays within [lo, hi]
+    largest_magnitude(values)            max |v| (figures held to a lone max print magnitudes, DR-12)
+    steepest_slope(x, y)                 max |dy/dx| between neighbouring points of a sweep
+
+Command line: python3 benches/measure.py BENCH [DIR]   (DIR defaults to $SIGNOFF_DIR)
+prints "name = number" lines for the bench; any error exits non-zero.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A figure that cannot be measured: the run fails, it never prints a default."""
+
+
+# ---------------------------------------------------------------- reading ----------------------
+
+def read_wrdata(path, names=None, min_rows=10):
+    """Read a wrdata file written with `set wr_singlescale` and `set wr_vecnames`.
+
+    Returns a dict of lower-case column name -> float array. `names` (any case) must all be present.
+    A missing file, a missing column, a garbled number, a ragged row or fewer than `min_rows`
+    rows raises MeasureError."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not header:
+        raise MeasureError(f"{path} has no header of names")
+    lower = [name.lower() for name in header]
+    if len(set(lower)) != len(lower):
+        raise MeasureError(f"{path} repeats a column name")
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path} has {len(rows)} rows, fewer than {min_rows}")
+    for number, row in enumerate(rows, 2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path} line {number}: {len(row)} values for {len(header)} names")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: garbled number ({error})") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    data = {name: table[:, i] for i, name in enumerate(lower)}
+    for name in names or []:
+        if name.lower() not in data:
+            raise MeasureError(f"{path} has no column {name} (it has {', '.join(header)})")
+    return data
+
+
+# ---------------------------------------------------------------- crossings and frequency -----
+
+def crossings(t, y, level, edge="rise"):
+    """Times where y crosses `level`, linearly interpolated between samples.
+
+    edge: "rise" (from below to at-or-above), "fall" (from above to at-or-below) or "both"."""
+    t = np.asarray(t, dtype=float)
+    d = np.asarray(y, dtype=float) - level
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    above = d >= 0
+    rise = np.nonzero(~above[:-1] & above[1:])[0]
+    fall = np.nonzero(above[:-1] & (d[1:] <= 0) & (d[:-1] > 0))[0]
+    index = {"rise": rise, "fall": fall, "both": np.union1d(rise, fall)}[edge]
+    d0, d1 = d[index], d[index + 1]
+    return t[index] + (t[index + 1] - t[index]) * (-d0) / (d1 - d0)
+
+
+def _window(t, t0, t1):
+    if t0 is None:
+        t0 = t[0]
+    if t1 is None:
+        t1 = t[-1]
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window {t0:g} to {t1:g} s is not inside the record {t[0]:g} to {t[-1]:g} s")
+    return t0, t1
+
+
+def frequency(t, y, t0=None, t1=None, level=None):
+    """Mean frequency (Hz) in [t0, t1] from the first to the last rising crossing of `level`
+    (default: the mean of y in the window). Needs at least three rising crossings."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    t0, t1 = _window(t, t0, t1)
+    inside = (t >= t0) & (t <= t1)
+    if level is None:
+        level = float(np.mean(y[inside]))
+    times = crossings(t[inside], y[inside], level, "rise")
+    if len(times) < 3:
+        raise MeasureError(f"only {len(times)} rising crossings in {t0:g} to {t1:g} s: no frequency")
+    return (len(times) - 1) / (times[-1] - times[0])
+
+
+# ---------------------------------------------------------------- phase -------------------------
+
+def wrap_deg(x):
+    """Angle(s) in degrees wrapped to (-180, 180]."""
+    wrapped = 180.0 - np.mod(180.0 - np.asarray(x, dtype=float), 360.0)
+    return float(wrapped) if np.ndim(wrapped) == 0 else wrapped
+
+
+def cycle_lags(t, a, b, level=0.0):
+    """Lag of b behind a, in degrees wrapped to (-180, 180], one value for each rising crossing of b
+    that has a rising crossing of a before and after it. Returns (times of b's crossings, lags).
+    b lagging a by a quarter period gives +90; leading gives -90."""
+    ta = crossings(t, a, level, "rise")
+    tb = crossings(t, b, level, "rise")
+    if len(ta) < 2 or len(tb) < 1:
+        raise MeasureError("too few rising crossings for a lag")
+    k = np.searchsorted(ta, tb, side="right") - 1
+    ok = (k >= 0) & (k + 1 < len(ta))
+    tb, k = tb[ok], k[ok]
+    if len(tb) == 0:
+        raise MeasureError("no crossing of b lies between two crossings of a")
+    period = ta[k + 1] - ta[k]
+    return tb, wrap_deg(360.0 * (tb - ta[k]) / period)
+
+
+def lag_deg(t, a, b, t0=None, t1=None, level=0.0):
+    """Mean lag of b behind a (degrees, wrapped to (-180, 180]) over the window [t0, t1]:
+    the circular mean of cycle_lags, so values near +-180 average correctly."""
+    t = np.asarray(t, dtype=float)
+    t0, t1 = _window(t, t0, t1)
+    inside = (t >= t0) & (t <= t1)
+    _, lags = cycle_lags(t[inside], np.asarray(a)[inside], np.asarray(b)[inside], level)
+    angle = np.deg2rad(lags)
+    return wrap_deg(np.rad2deg(math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))))
+
+
+# ---------------------------------------------------------------- amplitude ---------------------
+
+def cycle_amplitude(t, y, level=0.0):
+    """Half peak-to-peak of y in each cycle between consecutive rising crossings of `level`.
+    Returns (cycle mid-times, amplitudes)."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    times = crossings(t, y, level, "rise")
+    if len(times) < 2:
+        raise MeasureError("fewer than two rising crossings: no cycle")
+    edges = np.searchsorted(t, times)
+    amps = [0.5 * (y[i:j].max() - y[i:j].min()) if j > i else 0.0 for i, j in zip(edges[:-1], edges[1:])]
+    return 0.5 * (times[:-1] + times[1:]), np.array(amps)
+
+
+def envelope(t, y, period, t0=None, t1=None):
+    """Half peak-to-peak of y in consecutive windows of length `period` from t0 to t1: the envelope
+    of an oscillation of that period, defined also where y does not cross its mean (start-up).
+    Returns (window mid-times, amplitudes)."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    t0, t1 = _window(t, t0, t1)
+    if not period > 0:
+        raise MeasureError(f"envelope period {period!r} is not positive")
+    count = int((t1 - t0) // period)
+    if count < 1:
+        raise MeasureError("window shorter than one period: no envelope")
+    bounds = t0 + period * np.arange(count + 1)
+    index = np.searchsorted(t, bounds)
+    mids, amps = [], []
+    for i, j, start in zip(index[:-1], index[1:], bounds[:-1]):
+        if j - i < 2:
+            raise MeasureError("fewer than two samples in a period: the record is too coarse")
+        mids.append(start + 0.5 * period)
+        amps.append(0.5 * (y[i:j].max() - y[i:j].min()))
+    return np.array(mids), np.array(amps)
+
+
+def moving_average(t, y, width):
+    """Mean of y over the trailing window (t - width, t], by the trapezoid rule on the samples
+    (for the ripple on a supply or head current). Before t[0] + width the window is shorter."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    if not width > 0:
+        raise MeasureError(f"averaging width {width!r} is not positive")
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    start = np.maximum(t - width, t[0])
+    area_start = np.interp(start, t, area)
+    span = t - start
+    out = np.empty_like(y)
+    out[0] = y[0]
+    out[1:] = (area[1:] - area_start[1:]) / span[1:]
+    return out
+
+
+# ---------------------------------------------------------------- settling and worst cases -----
+
+def settling_time(t, x, lo, hi, t0=None):
+    """First time (at or after t0) after which x stays within [lo, hi] to the end of the record:
+    the time of the first sample of the last unbroken run inside the band.
+    Raises MeasureError if the last sample is outside the band (it never settles)."""
+    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
+    if t0 is not None:
+        keep = t >= t0
+        t, x = t[keep], x[keep]
+    if len(t) == 0:
+        raise MeasureError("no samples to settle")
+    inside = (x >= lo) & (x <= hi)
+    if not inside[-1]:
+        raise MeasureError(f"the quantity ends at {x[-1]:g}, outside {lo:g} to {hi:g}: it never settles")
+    outside = np.nonzero(~inside)[0]
+    return float(t[0] if len(outside) == 0 else t[outside[-1] + 1])
+
+
+def largest_magnitude(values):
+    """The largest |value| of a list (a figure held to a lone max is printed as a magnitude)."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to take the largest magnitude of")
+    return float(np.max(np.abs(values)))
+
+
+def steepest_slope(x, y):
+    """The largest |dy/dx| between neighbouring points of a sweep (x strictly increasing), so a
+    sweep with a peak between its ends reports its steep part, not the end-to-end slope."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.size < 2 or x.size != y.size:
+        raise MeasureError("a slope needs two or more points of equal-length x and y")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("sweep points are not in increasing order")
+    return largest_magnitude(np.diff(y) / np.diff(x))
+
+
+# ---------------------------------------------------------------- benches -----------------------
+
+def _col(data, name):
+    return data[name.lower()]
+
+
+def wake(folder):
+    """Figures of benches/wake.sp from wake.txt (schematic, transistor level).
+
+    t_wake_ns    WAKE rising at the pin (VDD/2) to the first time after which both differential
+                 buffer outputs stay at 90% of their final amplitude or more and Q lags I by
+                 90 +- 5 deg. Amplitude in windows of one final period; the lag once a cycle of Q.
+    swing_ratio  differential buffer output peak-to-peak over 2 VDD (the smaller of I and Q), over
+                 the last 50 ns.
+    f_mhz        oscillation frequency of the I output over the last 50 ns.
+    t_head90_ns  WAKE to the macro's supply current, averaged over one period, at 90% of its value
+                 just before EN_BUF rises: until then the head source carries all but the
+                 detector's and the reference's share (about 4% by the budget).
+    t_flag_ns    WAKE to AMP_OK rising at the macro's pin (VDD/2).
+    amp_at_flag  tank differential amplitude at the flag over its final amplitude (the smaller
+                 of I and Q)."""
+    need = ["time", "v(vdd)", "v(wake)", "v(amp_ok)", "v(en_buf)", "i(vdd_src)", "v(oip)", "v(oin)",
+            "v(oqp)", "v(oqn)", "v(xdut.ip)", "v(xdut.in)", "v(xdut.qp)", "v(xdut.qn)"]
+    d = read_wrdata(os.path.join(folder, "wake.txt"), need, min_rows=1000)
+    t = _col(d, "time")
+    vdd = float(np.median(_col(d, "v(vdd)")))
+    t_end = t[-1]
+    last = t_end - 50e-9
+    out_i = _col(d, "v(oip)") - _col(d, "v(oin)")
+    out_q = _col(d, "v(oqp)") - _col(d, "v(oqn)")
+    tank_i = _col(d, "v(xdut.ip)") - _col(d, "v(xdut.in)")
+    tank_q = _col(d, "v(xdut.qp)") - _col(d, "v(xdut.qn)")
+
+    wake_edges = crossings(t, _col(d, "v(wake)"), vdd / 2, "rise")
+    if len(wake_edges) != 1:
+        raise MeasureError(f"WAKE rises {len(wake_edges)} times; the bench wakes once")
+    t_wake_pin = wake_edges[0]
+
+    f = frequency(t, out_i, last, t_end, level=0.0)
+    period = 1.0 / f
+
+    # Amplitude after WAKE, in windows of one period; final = median over the last 50 ns.
+    def amp_settle(x):
+        mids, amps = envelope(t, x, period, t_wake_pin, t_end)
+        final = float(np.median(amps[mids >= last]))
+        if not final > 0:
+            raise MeasureError("no final amplitude")
+        return settling_time(mids, amps / final, 0.9, np.inf), final, mids, amps
+
+    t_amp_i, _, _, _ = amp_settle(out_i)
+    t_amp_q, _, _, _ = amp_settle(out_q)
+    times, lags = cycle_lags(t, out_i, out_q, level=0.0)
+    after = times >= t_wake_pin
+    t_phase = settling_time(times[after], lags[after], 85.0, 95.0)
+    t_wake_ns = (max(t_amp_i, t_amp_q, t_phase) - t_wake_pin) * 1e9
+
+    def pp(x):
+        inside = t >= last
+        return float(x[inside].max() - x[inside].min())
+
+    swing_ratio = min(pp(out_i), pp(out_q)) / (2.0 * vdd)
+
+    flag_edges = crossings(t, _col(d, "v(amp_ok)"), vdd / 2, "rise")
+    flag_edges = flag_edges[flag_edges > t_wake_pin]
+    if len(flag_edges) == 0:
+        raise MeasureError("AMP_OK never rises after WAKE")
+    t_flag = flag_edges[0]
+
+    def at_flag(x):
+        mids, amps = envelope(t, x, period, t_wake_pin, t_end)
+        final = float(np.median(amps[mids >= last]))
+        return float(np.interp(t_flag, mids, amps)) / final
+
+    amp_at_flag = min(at_flag(tank_i), at_flag(tank_q))
+
+    buf_edges = crossings(t, _col(d, "v(en_buf)"), vdd / 2, "rise")
+    buf_edges = buf_edges[buf_edges > t_wake_pin]
+    if len(buf_edges) == 0:
+        raise MeasureError("EN_BUF never rises after WAKE")
+    # The bench's VDD source delivers the macro's current: i(vdd_src) is negative.
+    supply = moving_average(t, -_col(d, "i(vdd_src)"), period)
+    before = (t > buf_edges[0] - 2e-9) & (t < buf_edges[0])
+    final_supply = float(np.mean(supply[before]))
+    if not final_supply > 0:
+        raise MeasureError("no supply current before EN_BUF rises")
+    window = (t >= t_wake_pin) & (t < buf_edges[0])
+    reached = t[window][supply[window] >= 0.9 * final_supply]
+    t_head90_ns = (reached[0] - t_wake_pin) * 1e9
+
+    return {
+        "t_wake_ns": t_wake_ns,
+        "swing_ratio": swing_ratio,
+        "f_mhz": f / 1e6,
+        "t_head90_ns": t_head90_ns,
+        "t_flag_ns": (t_flag - t_wake_pin) * 1e9,
+        "amp_at_flag": amp_at_flag,
+    }
+
+
+def quad(folder):
+    """Figures of benches/quad.sp from quad.txt (differential buffer outputs and tanks).
+
+    q_lag_deg      lag of Q behind I at the differential buffer outputs, mean over the last 20 ns
+                   (+90 is Q lagging; a run left in the Q-leading sequence gives about -90).
+    q_lag_start_deg the same over 5 to 15 ns, for review: the bench starts Q leading (DR-1).
+    q_lag_drift_deg lag over the last 20 ns less the lag over the 20 ns before: settled if small.
+    f_mhz          frequency of the I output over the last 20 ns.
+    tank_amp_v     differential tank amplitude (the smaller of I and Q) over the last 20 ns.
+    out_pp_v       the smaller differential output peak-to-peak over the last 20 ns."""
+    d = read_wrdata(os.path.join(folder, "quad.txt"), ["time", "vi_out", "vq_out", "vi_tank", "vq_tank"], min_rows=1000)
+    t = _col(d, "time")
+    t_end = t[-1]
+    vi, vq = _col(d, "vi_out"), _col(d, "vq_out")
+    lag = lag_deg(t, vi, vq, t_end - 20e-9, t_end)
+    before = lag_deg(t, vi, vq, t_end - 40e-9, t_end - 20e-9)
+    start = lag_deg(t, _col(d, "vi_tank"), _col(d, "vq_tank"), 5e-9, 15e-9)
+    last = t >= t_end - 20e-9
+    tank = min(_col(d, "vi_tank")[last].max() - _col(d, "vi_tank")[last].min(),
+               _col(d, "vq_tank")[last].max() - _col(d, "vq_tank")[last].min()) / 2
+    out_pp = min(vi[last].max() - vi[last].min(), vq[last].max() - vq[last].min())
+    return {
+        "q_lag_deg": lag,
+        "q_lag_start_deg": start,
+        "q_lag_drift_deg": wrap_deg(lag - before),
+        "f_mhz": frequency(t, vi, t_end - 20e-9, t_end, level=0.0) / 1e6,
+        "tank_amp_v": tank,
+        "out_pp_v": out_pp,
+    }
+
+
+BAND_LOW, BAND_HIGH = 2400.0, 2483.5
+
+
+def _points(folder, prefix):
+    """{key: path} of the files PREFIX<key>.txt in folder."""
+    try:
+        names = os.listdir(folder)
+    except OSError as error:
+        raise MeasureError(f"cannot list {folder}: {error.strerror}") from None
+    return {name[len(prefix):-4]: os.path.join(folder, name) for name in names
+            if name.startswith(prefix) and name.endswith(".txt")}
+
+
+def _last_frequency_mhz(path, column, window):
+    d = read_wrdata(path, ["time", column], min_rows=1000)
+    t = _col(d, "time")
+    return frequency(t, _col(d, column), t[-1] - window, t[-1], level=0.0) / 1e6
+
+
+def cover_margin(ranges):
+    """ranges: {code: (f at Vtune 1.0, f at Vtune 0.2)} in MHz. Each code covers the band by the
+    smaller of (2400 - its lowest) and (its highest - 2483.5); returns (best margin, best code)."""
+    if not ranges:
+        raise MeasureError("no band code was run at both tunes")
+    margins = {code: min(BAND_LOW - min(pair), max(pair) - BAND_HIGH) for code, pair in ranges.items()}
+    best = max(margins, key=lambda code: (margins[code], -code))
+    return margins[best], best
+
+
+def band(folder):
+    """Figures of benches/band.sp from band_c<code>_v02.txt and band_c<code>_v10.txt (tank, 40 ns runs).
+
+    cover_margin_mhz  the best code's smaller margin to the band edges 2400 and 2483.5 MHz
+                      (frequency over each run's last 20 ns); negative where no code covers the band.
+    best_code         that code; f_c<code>_v<02|10>_mhz for each point run, for review."""
+    files = _points(folder, "band_c")
+    found = {}
+    for key, path in files.items():
+        code, _, tune = key.partition("_v")
+        if not code.isdigit() or tune not in ("02", "10"):
+            raise MeasureError(f"unexpected band file {os.path.basename(path)}")
+        found[(int(code), tune)] = _last_frequency_mhz(path, "vi_tank", 20e-9)
+    ranges = {code: (found[(code, "10")], found[(code, "02")]) for code, tune in found if tune == "02" and (code, "10") in found}
+    margin, best = cover_margin(ranges)
+    figures = {"cover_margin_mhz": margin, "best_code": float(best)}
+    figures |= {f"f_c{code}_v{tune}_mhz": value for (code, tune), value in sorted(found.items())}
+    return figures
+
+
+PUSH_SUPPLIES = (1.08, 1.14, 1.2, 1.26, 1.32)
+
+
+def push(folder):
+    """Figures of benches/push.sp from push_v<supply>.txt (tank, one 80 ns run a supply).
+
+    pushing_mhz_per_v  the largest magnitude of the frequency slope between neighbouring supplies
+                       (frequency over each run's last 30 ns); all five supplies must be there.
+    f_<mV>_mhz         each supply's frequency, for review."""
+    files = _points(folder, "push_v")
+    try:
+        supplies = {float(key): path for key, path in files.items()}
+    except ValueError:
+        raise MeasureError(f"unexpected push file among {sorted(files)}") from None
+    missing = [v for v in PUSH_SUPPLIES if not any(abs(v - s) < 1e-6 for s in supplies)]
+    if missing or len(supplies) != len(PUSH_SUPPLIES):
+        raise MeasureError(f"push needs the supplies {PUSH_SUPPLIES}; found {sorted(supplies)}")
+    volts = sorted(supplies)
+    freqs = [_last_frequency_mhz(supplies[v], "vi_tank", 30e-9) for v in volts]
+    figures = {"pushing_mhz_per_v": steepest_slope(volts, freqs)}
+    figures |= {f"f_{round(v * 1000)}_mhz": f for v, f in zip(volts, freqs)}
+    return figures
+
+
+BENCHES = {"wake": wake, "quad": quad, "band": band, "push": push}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: {argv[0]} BENCH [DIR]   BENCH: {' '.join(sorted(BENCHES))}", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no DIR given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {argv[1]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
