@@ -7,6 +7,7 @@ band: berthquad band codes at Vtune 0.2 and 1.0 V: margin by which the best code
 * smaller margin to the two band edges) and best_code.
 .param en_core=1 en_buf=1 code=4 vtune=0.6
 .include macro_fixture.spice
+.include held_pins.spice
 iki xdut.in xdut.ip sin(0 3m 2.44g 0 1e9 0)
 ikq xdut.qn xdut.qp sin(0 3m 2.44g 0 1e9 -90)
 .control

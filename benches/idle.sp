@@ -5,6 +5,7 @@ idle: berthquad disabled, supply current from a transient, the bench's reference
 * into a transient one), averaged over its last 200 ns.
 .param en_core=0 en_buf=0 code=4 vtune=0.6
 .include macro_fixture.spice
+.include held_pins.spice
 .control
 save i(vdd_src) v(iref) v(amp_ok) v(oip)
 tran 0.5n 400n 0 0.5n

@@ -6,6 +6,7 @@ push: berthquad frequency pushing at band code 4, Vtune 0.6 V, supply 1.08 to 1.
 * between neighbouring supplies (a peak between the ends can't hide; DR-12: a magnitude).
 .param en_core=1 en_buf=1 code=4 vtune=0.6
 .include macro_fixture.spice
+.include held_pins.spice
 iki xdut.in xdut.ip sin(0 3m 2.44g 0 1e9 0)
 ikq xdut.qn xdut.qp sin(0 3m 2.44g 0 1e9 -90)
 .control

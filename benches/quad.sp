@@ -4,6 +4,7 @@ quad: berthquad at band code 4, started in the Q-leading sequence; lag of Q behi
 * i_dd_ma, and for review the oscillation frequency, the swings and the wells' worst forward bias (DR-13).
 .param en_core=1 en_buf=1 code=4
 .include macro_fixture.spice
+.include held_pins.spice
 * Start in the wrong sequence (DR-1): decaying 2.44 GHz current bursts (1 ns decay) into both tanks,
 * Q's burst 90 deg ahead of I's, so the tanks ring up with Q leading; the coupling must turn it round.
 iki xdut.in xdut.ip sin(0 3m 2.44g 0 1e9 0)

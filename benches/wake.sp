@@ -6,32 +6,16 @@ wake: berthquad woken by wake_seq running in the deck (d_cosim, Icarus), from no
 *
 * Time line (typical): reset released at 5 ns; the node's flip-flop takes the wake request at the
 * clock edge of 33.25 ns, so WAKE rises about 0.1 ns after that edge and the sequencer sees it only
-* at the next edge, 31.25 ns later (the worst phase, budget line "en_core 31"). The run ends at 450 ns:
-* over 400 ns after WAKE, so the last 50 ns (frequency, final amplitude, swing) come after the 300 ns
-* limit and any settling.
+* at the next edge, 31.25 ns later (the worst phase, budget line "en_core 31"). The run ends at 330 ns,
+* about 300 ns after WAKE: the last 50 ns (frequency, final amplitude, swing) start some 250 ns after
+* WAKE. A start slower than that finds no settled window, and the measurement fails rather than passes.
 * swing_ratio is the differential buffer output's peak-to-peak over 2 VDD (the smaller of I and Q).
 * t_head90_ns is read from the macro's supply current before EN_BUF rises (benches/measure.py says how).
 
-* The upper levels, hand-written SPICE; signoff adds the leaf cells, the standard cells and the inductor.
-.include ../spice/qvco_core.spice
-.include ../spice/berthquad.spice
-
-* Supplies: the macro alone on vdd (source vdd_src, so its current is the macro's); the standard
-* cells around it on vddl; the bench's reference on vddr.
-vdd_src vdd 0 {vdd}
-vddl_src vddl 0 {vdd}
-vref_src vddr 0 {vdd}
-
-* The bench's reference: 50 uA into a diode-connected NMOS, mirrored 1:1 by an NMOS whose drain is the
-* IREF pin, so its compliance ends at VSS (DR-6). The 50 uA source stands for the node's bias generator.
-iref_src vddr nref 50u
-xmr0 nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-xmr1 iref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-
-* VTUNE = 0.6 V from a loop filter: 10 kOhm and 10 pF (a 1.6 MHz pole), from the charge pump's level.
-vtune_src vts 0 0.6
-rlf vts vtune 10k
-clf vtune 0 10p
+.param vtune=0.6
+* Supplies, the bench's reference on IREF, VTUNE from its loop filter, the macro (xdut) and the mixer
+* loads on its outputs: benches/macro_fixture.spice, shared with the other decks of the whole macro.
+.include macro_fixture.spice
 
 * Band code 4 (B2 high, B1 and B0 low) from the kit's tie cells.
 xl_b2 b2 vddl 0 sg13g2_tiehi
@@ -72,20 +56,6 @@ xl_timeout timeout timeout_a vddl 0 sg13g2_buf_1
 xcw_ready ready 0 cparasitic C=5f
 xcw_timeout timeout 0 cparasitic C=5f
 
-* The macro
-xdut vdd 0 iref en_core en_buf b0 b1 b2 vtune oip oin oqp oqn amp_ok berthquad
-
-* Mixer loads: one NMOS switch gate on each output (W 6u L 0.13u, drain, source and bulk at 0 V),
-* with 10 fF of wire.
-xmx_ip 0 oip 0 0 sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-xmx_in 0 oin 0 0 sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-xmx_qp 0 oqp 0 0 sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-xmx_qn 0 oqn 0 0 sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-xcw_ip oip 0 cparasitic C=10f
-xcw_in oin 0 cparasitic C=10f
-xcw_qp oqp 0 cparasitic C=10f
-xcw_qn oqn 0 cparasitic C=10f
-
 * Start from noise. ngspice's devices are silent in transient, so each tank gets the equivalent noise
 * current of the running core as a seeded Gaussian current across it (trrandom repeats; trnoise can't be
 * seeded). Size: benches/wake_noise.sp, a .noise analysis at the running core's balanced operating
@@ -102,10 +72,11 @@ in_q xdut.qn xdut.qp trrandom(2 20p 0 1.74u 0)
 .control
 save v(vdd) v(clk) v(wake) v(amp_ok) v(en_core) v(en_buf) v(ready) v(timeout) i(vdd_src)
 + v(oip) v(oin) v(oqp) v(oqn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
-* Max step 1.99 ps, not 2 ps: with exactly 2 ps, a source's breakpoint on the 2 ps grid (the wake
-* request at 20 ns, the flip-flop's edge) left ngspice a 2.5e-24 s step and it stopped with
-* 'timestep too small' at the kit's flip-flop.
-tran 2p 450n 0 1.99p
+* Max step 3.99 ps (about 100 points a period; the rows want 90% amplitude and 5 deg of phase), not a
+* round 4 ps: with a step that divides the sources' breakpoints (the wake request at 20 ns, the
+* flip-flop's edge) ngspice was left a 2.5e-24 s step and stopped with 'timestep too small' at the
+* kit's flip-flop.
+tran 2p 330n 0 3.99p
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(vdd) v(clk) v(wake) v(amp_ok) v(en_core) v(en_buf) v(ready) v(timeout) i(vdd_src)

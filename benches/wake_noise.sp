@@ -12,37 +12,12 @@ wake_noise: equivalent noise current across a tank of the running, not yet oscil
 * 2.0 to 2.9 GHz, so sigma = 1.74 uA; slow 10.0 (1.59 uA); fast 12.1 (1.92 uA). wake.sp uses the
 * typical size at every corner.
 
-.include ../spice/qvco_core.spice
-.include ../spice/berthquad.spice
+.param en_core=1 en_buf=0 code=4 vtune=0.6
+* The whole macro in the state from en_core until the release: EN_CORE high, EN_BUF low, code 4.
+.include macro_fixture.spice
+.include held_pins.spice
 * KLU breaks .noise: the Sparse solver.
 .option sparse
-
-vdd_src vdd 0 {vdd}
-vddl_src vddl 0 {vdd}
-vref_src vddr 0 {vdd}
-* The bench's reference, as in benches/wake.sp.
-iref_src vddr nref 50u
-xmr0 nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-xmr1 iref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-vtune_src vts 0 0.6
-rlf vts vtune 10k
-clf vtune 0 10p
-xl_b2 b2 vddl 0 sg13g2_tiehi
-xl_b1 b1 vddl 0 sg13g2_tielo
-xl_b0 b0 vddl 0 sg13g2_tielo
-* EN_CORE high, EN_BUF low, each from a tie cell: the state during start-up.
-xl_en_core en_core vddl 0 sg13g2_tiehi
-xl_en_buf en_buf vddl 0 sg13g2_tielo
-xl_amp amp_ok_l amp_ok vddl 0 sg13g2_buf_1
-xdut vdd 0 iref en_core en_buf b0 b1 b2 vtune oip oin oqp oqn amp_ok berthquad
-xmx_ip 0 oip 0 0 sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-xmx_in 0 oin 0 0 sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-xmx_qp 0 oqp 0 0 sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-xmx_qn 0 oqn 0 0 sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-xcw_ip oip 0 cparasitic C=10f
-xcw_in oin 0 cparasitic C=10f
-xcw_qp oqp 0 cparasitic C=10f
-xcw_qn oqn 0 cparasitic C=10f
 * The test current across tank I: the input of the noise analysis. It is 0 at DC.
 itest xdut.in xdut.ip dc 0 ac 1
 
