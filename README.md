@@ -53,3 +53,40 @@ means that everything that failed is on signoff/pending.
 
 `.ci/run` installs what the checks use (Debian and Python packages) and runs `make test`.
 
+## Results
+
+Every figure below is from the **schematic** (the xschem leaves with estimated wire loads, transistor
+level, the lumped inductors), made by `signoff run signoff/berthquad.toml` on 2026-12-24 (the whole
+configuration, typ / slow / fast corners, 10 fixed mismatch seeds; 29 minutes for the spec check on
+8 cores). Nothing here comes from an extracted layout or from the model: neither exists yet. The core
+layout, the model, the sequencer's own bench, reset test and flow, the planted faults and the datasheet
+are later parts, listed on signoff/pending.
+
+| row | limit | typ | slow | fast | state |
+|---|---|---|---|---|---|
+| phase_error: Q lag at the outputs, code 4, Vtune 0.2 / 0.6 / 1.0 V | 87 to 93 deg | 90.00 / 90.00 / 90.00 | 89.99 / 89.98 / 89.99 | 90.00 / 90.00 / 90.00 | met |
+| phase_error_mismatch: 10 seeds, Vtune 0.6 V | 87 to 93 deg | 87.46 to 92.22 | | | met (worst seed 0.46 deg inside) |
+| band_coverage: best code's margin to 2400 and 2483.5 MHz | >= 0 MHz | 27.8 (code 6) | 42.5 (code 4) | 16.8 (code 7) | met |
+| pushing: largest neighbour slope, 1.08 to 1.32 V | <= 5 MHz/V | 5.92 | 3.44 | 9.02 | **missed**, pending |
+| wake_time: WAKE to 90% amplitude and 90 +- 5 deg | <= 300 ns | 129.1 | 134.3 | 96.0 | met |
+| function: output swing, differential pp over 2 VDD | >= 0.8 | 1.07 | 1.06 | 1.05 | met |
+| function_typ: frequency after wake, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2444.0 | (2401.0) | (2485.3) | met (typ row) |
+| supply_current: running, 1.2 V | <= 8 mA | 4.97 | (4.26) | (5.71) | met (typ row) |
+| idle_current: disabled, reference powered | <= 2 uA | | | 0.74 | met (fast row) |
+| buffer_stability: self-bias loop phase margin | >= 60 deg | 75.7 | 68.8 | 76.4 | met |
+| phase_noise, model_frequency, seq_* | | | | | not built, pending |
+
+Printed for review by the same run (schematic): the wells' worst forward bias 0.20 V (typ), 0.18 V
+(slow), 0.22 V (fast), under 0.3 V (DR-13); every quad run starts with Q leading by about 100 deg
+(q_lag_start_deg) and ends lagging by 90; in the wake bench t_head90_ns 64 / 71 / 55, t_flag_ns
+65 / 75 / 55 and amp_at_flag 0.90 / 0.96 / 0.84 (typ / slow / fast). Values in brackets are printed at a
+corner that the row does not hold.
+
+Design review: docs/review.md. Design failures, cause and fix: docs/design-notes.md.
+
+## CI
+
+`.ci/run` on a clean clone, with an empty HOME: wall time recorded below for each landing.
+
+| landing | CI wall time | verdict |
+|---|---|---|

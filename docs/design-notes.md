@@ -25,6 +25,77 @@ transistor-level schematic runs unless a line says otherwise; each names the ben
   Cause: the inversion-mode C-V step of the sg13_lv_pmos sits between Vtune 0.2 and 0.6 V and the
   device was small against the 1.7 pF tank. Fix: 80 um a side: 160 MHz (2540 to 2380 MHz, scratch run
   with the drawn leaves and stand-in loads).
-- **Band centre high.** A first fixed MIM of 1.0 pF a node, with the larger varactor, put code 4 at
-  mid-tune at 2415 MHz with stand-in loads, near the low band edge; the fixed MIM was set to 0.845 pF a
-  node (two 16.8 um squares) so that code 4 sits near the band centre.
+- **Band centre off.** With 40 um varactors a fixed MIM of 1.0 pF a node put code 4 at mid-tune at
+  2485 MHz (stand-in loads); with the 80 um varactors 0.88 pF put it at 2415 MHz, near the low band
+  edge. The fixed MIM was set to 0.845 pF a node (two 16.8 um squares): code 4 at mid-tune now runs at
+  2446 MHz in the whole macro at typical (wake bench).
+- **Quadrature spread under mismatch three times the budget.** A 10-seed run of the whole macro at
+  typical (quad bench) spread the tank lag over 87.2 to 92.7 deg. Cause: the kit draws its length
+  mismatch (dl = 2 nm) once an instance whatever its area; 2 nm on one whole 80u x 0.4u varactor side
+  moved the quadrature by 1.25 deg, on one 64u pair device by 1.1 deg, and a 1.2% change of one 1u-wide
+  Rs by 0.35 deg (scratch runs with one element changed). Fix: each varactor side drawn as eight 5u x
+  0.8u instances and each pair device as sixteen 4u instances (as the finger groups lie in layout, each
+  with its own draw), Rs drawn 2u wide. The tank lag then spread 88.9 to 92.4 deg over the same seeds;
+  the buffers' share became the larger one (see Buffers).
+
+## Head source (headsrc)
+- **Output resistance low with 0.13u devices.** rout was 4.5 kOhm and the head current fell 9% from
+  1.08 to 1.32 V at slow: short-channel output conductance, and the mirror device sat in triode. Fix:
+  mirror and cascode at L 0.2u, twice as wide; rout about 7 kOhm at typical, the block's own current
+  moving 1.4 to 1.7% over the supply range (scratch decks, schematic).
+- **Head current slow to settle at the slow corner.** With cascodes at L 0.3u, t_head90 was 52 to
+  62 ns at slow: the cascode gate node (about 2 pF) slews on IREF together with the mirror gate (DR-4).
+  Fix: cascodes back to L 0.2u and a wake kick (C2, held at VSS in sleep, shares charge with the cascode
+  gate through a switch and a diode that stop at CB - Vth): 41 ns at slow.
+- **The first kick drew current in sleep** (47 to 134 uA): its diode conducted from CB at VDD to the
+  kick node at VSS. Fix: a switch in series, off in sleep: 0.24 uA disabled at fast, 85 C.
+- **The branch cut is an NMOS, not the plan's PMOS.** A PMOS on the pin side would see a source-gate
+  voltage of only 0.28 to 0.46 V at slow, under its threshold; at the top of the branch it would need
+  matching switches in every output, and with the mirror gate pulled up in sleep it would fight the
+  bench's sink. The NMOS at the pin cuts the branch in sleep, the pin rests at VSS and draws nothing
+  (DR-6's intent); the deviation from the plan is listed in docs/review.md.
+
+## Detector
+- **AMP_OK never rose, even at 0.35 V.** The built-in offset (0.12 V) was larger than what the
+  rectifier gives (0.08 V at 0.2 V peak, 0.18 V at 0.35 V). Fix: offset about 50 mV, level shift 0.17 V;
+  the threshold now lies between 0.15 and 0.25 V peak over the corners (scratch decks, schematic).
+
+## Buffers
+- **Input capacitance followed the supply.** A plain self-biased first inverter moved its input C by
+  2.7 fF from 1.08 to 1.32 V (Miller charge through C_gd follows a gain that changes with the
+  self-bias current). Fix: a smaller first inverter and a coupling ratio of 0.7: 1.16 fF small-signal,
+  0.45 fF large-signal at typical (benches/buf_cin.sp), still over the 0.3 fF budget; the whole macro's
+  pushing is 1.7 MHz/V at typical (push bench).
+- **Two stages did not swing at slow** (0.70 of VDD): at ss, 1.08 V, -20 C the first inverter trips
+  near one threshold and its gain into the output inverter is about 1. Fix: a mid inverter.
+- **A cascoded first inverter left 51 deg of loop phase margin.** The cascode raised the DC loop gain
+  to 32.7 dB and added phase at FBO. Fix: enable switches at the sources, no cascode: 68 deg at typical
+  (buf_loop bench), and the feedback resistor lengthened to 30 um (about 90 kOhm) for 65.8 deg at slow.
+- **With three inversions, a sleep pull-up on FBO would leave OUT high.** Fix: FBO pulled low in sleep.
+- **The whole macro did not swing at slow.** The quad bench at slow gave 1.26 V differential output
+  peak-to-peak (0.58 of 2 VDD; the wake bench 0.54, the row wants 0.8), although a stand-alone test with a
+  0.35 V tank had given 0.92 of VDD. Cause: at ss, 1.08 V, -20 C every stage has a gain of about 1 at
+  2.44 GHz, so the output swing falls steeply with the tank amplitude (0.92 of VDD at 0.35 V, 0.67 at
+  0.30 V), and the macro's tank swings about 0.33 V at slow. Fix: first inverter 1.5 times wider with its
+  source switches, C1 5.5u square, mid inverter 10u/5u: 2.30 V at slow (quad bench).
+- **That fix moved the input C with the supply and broke pushing.** The larger first inverter's Miller
+  capacitance follows VDD: the input C moves 1.6 fF from 1.08 to 1.32 V (large-signal, against 0.45 fF
+  before) and pushing at typical rose from 1.7 to 5.9 MHz/V (push bench; the row holds 5). A lighter mid
+  inverter (8u/4u) gave 6.6 MHz/V; heavier ones (12u/6u, 16u/8u) moved the input C less (1.1, 0.5 fF) but
+  left 58 and 53 deg of loop phase margin at slow. Not mended yet: pushing is on signoff/pending. The
+  supply-following input C needs an input stage whose gain does not follow VDD.
+- **Buffer mismatch four times its budget.** The buffers' own share of the quadrature error spread
+  -3.1 to +1.9 deg over 10 seeds (sigma about 1.5 deg, whole macro, quad bench, before the slow-swing
+  fix), and one seed put phase_error_mismatch out (86.3 deg). Cause: the error sits on the edges of the
+  mid and output stages (0.08 deg per mV on MP1, 0.066 on MNM), which the first stage's self-bias does
+  not cancel. With the wider first inverter and mid inverter of the slow-swing fix the same 10 seeds
+  gave 87.5 to 92.2 deg at the outputs (signoff run, quad bench): the row is met, with 0.5 deg of
+  margin on the worst seed. Scratch runs of four buffers alone still gave sigma 0.9 to 1.4 deg for every
+  variant tried, against the 0.4 deg budget: the margin is thin, and the buffer remains the larger share.
+
+## Sequencer in the run
+- **'timestep too small' at the kit's flip-flop.** A maximum step of exactly 2 ps (or 4 ps) put a
+  source's breakpoint on the step grid and left ngspice a 2.5e-24 s step. Fix: 1.99 ps, then 3.99 ps.
+- **The wake run took 18 minutes** for a 400 ns window at typical on a loaded machine, near the bench's
+  time limit. Fix: the window cut to 330 ns (the last 50 ns still start some 250 ns after WAKE) and the
+  bench given 25 minutes.
