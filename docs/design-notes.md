@@ -28,7 +28,7 @@ transistor-level schematic runs unless a line says otherwise; each names the ben
 - **Band centre off.** With 40 um varactors a fixed MIM of 1.0 pF a node put code 4 at mid-tune at
   2485 MHz (stand-in loads); with the 80 um varactors 0.88 pF put it at 2415 MHz, near the low band
   edge. The fixed MIM was set to 0.845 pF a node (two 16.8 um squares): code 4 at mid-tune now runs at
-  2446 MHz in the whole macro at typical (wake bench).
+  2444 MHz in the whole macro at typical (wake bench, CI run).
 - **Quadrature spread under mismatch three times the budget.** A 10-seed run of the whole macro at
   typical (quad bench) spread the tank lag over 87.2 to 92.7 deg. Cause: the kit draws its length
   mismatch (dl = 2 nm) once an instance whatever its area; 2 nm on one whole 80u x 0.4u varactor side
