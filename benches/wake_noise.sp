@@ -10,7 +10,8 @@ wake_noise: equivalent noise current across a tank of the running, not yet oscil
 * Prints tank_noise_pa_rthz (i_n at 2.45 GHz) and trrandom_sigma_ua. The runs that sized wake.sp
 * (signoff sim, schematic, the whole macro): typical 11.0 pA/sqrt(Hz) at 2.45 GHz, flat within 6% over
 * 2.0 to 2.9 GHz, so sigma = 1.74 uA; slow 10.0 (1.59 uA); fast 12.1 (1.92 uA). wake.sp uses the
-* typical size at every corner.
+* typical size at every corner. After the buffer's first inverter was widened, typical gave
+* 11.8 pA/sqrt(Hz), sigma 1.87 uA, the size now in wake.sp.
 
 .param en_core=1 en_buf=0 code=4 vtune=0.6
 * The whole macro in the state from en_core until the release: EN_CORE high, EN_BUF low, code 4.
