@@ -59,9 +59,10 @@ xcw_timeout timeout 0 cparasitic C=5f
 * Start from noise. ngspice's devices are silent in transient, so each tank gets the equivalent noise
 * current of the running core as a seeded Gaussian current across it (trrandom repeats; trnoise can't be
 * seeded). Size: benches/wake_noise.sp, a .noise analysis at the running core's balanced operating
-* point, input-referred to a current across tank I: i_n = 11.8 pA/sqrt(Hz) at 2.45 GHz, flat within 6%
-* over 2.0 to 2.9 GHz (signoff sim, schematic, the whole macro with its buffers off; slow and fast were
-* 10.0 and 12.1 before the buffer's first inverter was widened, typical then 11.0). A held Gaussian of standard deviation sigma and hold time ts has the one-sided density
+* point, input-referred to a current across tank I: i_n = 11.8 pA/sqrt(Hz) at 2.45 GHz (signoff sim,
+* schematic, the whole macro with its buffers off). Before the buffer's first inverter was widened it
+* was 11.0 at typ, flat within 6% over 2.0 to 2.9 GHz, 10.0 at slow and 12.1 at fast; those corners
+* were not run again. A held Gaussian of standard deviation sigma and hold time ts has the one-sided density
 * 2 sigma^2 ts sinc^2(f ts), so sigma = i_n / sqrt(2 ts) = 11.8p / sqrt(2 * 20p) = 1.87 uA with
 * ts = 20 ps (sinc^2 = 0.99 at 2.44 GHz). The typical size serves every corner: 10% more or less noise
 * moves a start-up by ln(1.1) growth time constants, under 1 ns. The two sources draw

@@ -56,7 +56,7 @@ means that everything that failed is on signoff/pending.
 ## Results
 
 Every figure below is from the **schematic** (the xschem leaves with estimated wire loads, transistor
-level, the lumped inductors), made by `signoff run signoff/berthquad.toml` inside `.ci/run` on a clean clone on 2026-12-24 (the
+level, the lumped inductors), made by `signoff run signoff/berthquad.toml` inside `.ci/run` on a clean clone on 2026-12-24, 01:15 (the
 whole configuration, typ / slow / fast corners, 10 fixed mismatch seeds; an earlier whole run on the
 same sources gave the same figures). Nothing here comes from an extracted layout or from the model: neither exists yet. The core
 layout, the model, the sequencer's own bench, reset test and flow, the planted faults and the datasheet
@@ -91,3 +91,4 @@ Design review: docs/review.md. Design failures, cause and fix: docs/design-notes
 | landing | CI wall time | verdict |
 |---|---|---|
 | 2026-12-24, first whole circuit | 1844 s (30.7 min) on 8 cores, over the 30-minute aim; the spec check takes 29 min of it | SIGNOFF OPEN (pushing and the later parts on signoff/pending) |
+| 2026-12-24, start-up noise resized | 1779 s (29.7 min) on 8 cores; spec check 29 min, lock compared | SIGNOFF OPEN (the same figures) |
