@@ -15,6 +15,7 @@ Library (every function raises MeasureError when it cannot measure; nothing retu
     settling_time(t, x, lo, hi, t0)      first time after which x stays within [lo, hi]
     largest_magnitude(values)            max |v| (figures held to a lone max print magnitudes, DR-12)
     steepest_slope(x, y)                 max |dy/dx| between neighbouring points of a sweep
+    plateaus(t, v, levels)               spans of a staircase's levels
 
 Command line: python3 benches/measure.py BENCH [DIR]   (DIR defaults to $SIGNOFF_DIR)
 prints "name = number" lines for the bench; any error exits non-zero.
@@ -256,8 +257,11 @@ def wake(folder):
                  detector's and the reference's share (about 4% by the budget).
     t_flag_ns    WAKE to AMP_OK rising at the macro's pin (VDD/2).
     amp_at_flag  tank differential amplitude at the flag over its final amplitude (the smaller
-                 of I and Q)."""
-    need = ["time", "v(vdd)", "v(wake)", "v(amp_ok)", "v(en_buf)", "i(vdd_src)", "v(oip)", "v(oin)",
+                 of I and Q).
+    ready_margin_ns  READY rising less the time at which the outputs became valid (t_wake_ns's
+                 instant): READY only once the outputs are valid quadrature, so at least 0.
+    all_high_ns  time after WAKE with all four buffer outputs above VDD/2 at once (0 wanted)."""
+    need = ["time", "v(vdd)", "v(wake)", "v(amp_ok)", "v(en_buf)", "v(ready)", "i(vdd_src)", "v(oip)", "v(oin)",
             "v(oqp)", "v(oqn)", "v(xdut.ip)", "v(xdut.in)", "v(xdut.qp)", "v(xdut.qn)"]
     d = read_wrdata(os.path.join(folder, "wake.txt"), need, min_rows=1000)
     t = _col(d, "time")
@@ -290,7 +294,16 @@ def wake(folder):
     times, lags = cycle_lags(t, out_i, out_q, level=0.0)
     after = times >= t_wake_pin
     t_phase = settling_time(times[after], lags[after], 85.0, 95.0)
-    t_wake_ns = (max(t_amp_i, t_amp_q, t_phase) - t_wake_pin) * 1e9
+    t_valid = max(t_amp_i, t_amp_q, t_phase)
+    t_wake_ns = (t_valid - t_wake_pin) * 1e9
+
+    ready_edges = crossings(t, _col(d, "v(ready)"), vdd / 2, "rise")
+    ready_edges = ready_edges[ready_edges > t_wake_pin]
+    if len(ready_edges) == 0:
+        raise MeasureError("READY never rises after WAKE")
+    all_high = ((_col(d, "v(oip)") > vdd / 2) & (_col(d, "v(oin)") > vdd / 2)
+                & (_col(d, "v(oqp)") > vdd / 2) & (_col(d, "v(oqn)") > vdd / 2))
+    all_high_ns = float(np.sum(np.diff(t)[all_high[:-1] & (t[:-1] >= t_wake_pin)])) * 1e9
 
     def pp(x):
         inside = t >= last
@@ -332,6 +345,8 @@ def wake(folder):
         "t_head90_ns": t_head90_ns,
         "t_flag_ns": (t_flag - t_wake_pin) * 1e9,
         "amp_at_flag": amp_at_flag,
+        "ready_margin_ns": (ready_edges[0] - t_valid) * 1e9,
+        "all_high_ns": all_high_ns,
     }
 
 
@@ -341,6 +356,8 @@ def quad(folder):
     q_lag_deg      lag of Q behind I at the differential buffer outputs, mean over the last 20 ns
                    (+90 is Q lagging; a run left in the Q-leading sequence gives about -90).
     q_lag_start_deg the same over 5 to 15 ns, for review: the bench starts Q leading (DR-1).
+    q_lag_tank_deg lag of Q behind I at the differential tanks over the last 20 ns: the buffers'
+                   share of the error is q_lag_deg less this.
     q_lag_drift_deg lag over the last 20 ns less the lag over the 20 ns before: settled if small.
     f_mhz          frequency of the I output over the last 20 ns.
     tank_amp_v     differential tank amplitude (the smaller of I and Q) over the last 20 ns.
@@ -352,6 +369,7 @@ def quad(folder):
     lag = lag_deg(t, vi, vq, t_end - 20e-9, t_end)
     before = lag_deg(t, vi, vq, t_end - 40e-9, t_end - 20e-9)
     start = lag_deg(t, _col(d, "vi_tank"), _col(d, "vq_tank"), 5e-9, 15e-9)
+    tank_lag = lag_deg(t, _col(d, "vi_tank"), _col(d, "vq_tank"), t_end - 20e-9, t_end)
     last = t >= t_end - 20e-9
     tank = min(_col(d, "vi_tank")[last].max() - _col(d, "vi_tank")[last].min(),
                _col(d, "vq_tank")[last].max() - _col(d, "vq_tank")[last].min()) / 2
@@ -359,6 +377,7 @@ def quad(folder):
     return {
         "q_lag_deg": lag,
         "q_lag_start_deg": start,
+        "q_lag_tank_deg": tank_lag,
         "q_lag_drift_deg": wrap_deg(lag - before),
         "f_mhz": frequency(t, vi, t_end - 20e-9, t_end, level=0.0) / 1e6,
         "tank_amp_v": tank,
@@ -416,27 +435,50 @@ def band(folder):
 
 
 PUSH_SUPPLIES = (1.08, 1.14, 1.2, 1.26, 1.32)
+PUSH_WINDOW = 16e-9
+
+
+def plateaus(t, v, levels, tolerance=1e-3):
+    """(start, end) of the last unbroken run of samples within `tolerance` of each level of a
+    staircase, in the order of `levels`. A level that the record never holds raises MeasureError."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    spans = []
+    for level in levels:
+        inside = np.abs(v - level) <= tolerance
+        if not inside.any():
+            raise MeasureError(f"the supply never holds {level:g} V")
+        last = np.nonzero(inside)[0][-1]
+        outside = np.nonzero(~inside[:last])[0]
+        first = 0 if len(outside) == 0 else outside[-1] + 1
+        spans.append((float(t[first]), float(t[last])))
+    return spans
 
 
 def push(folder):
-    """Figures of benches/push.sp from push_v<supply>.txt (tank, one 80 ns run a supply).
+    """Figures of benches/push.sp from push.txt (supply staircase and tank I, one run).
 
-    pushing_mhz_per_v  the largest magnitude of the frequency slope between neighbouring supplies
-                       (frequency over each run's last 30 ns); all five supplies must be there.
-    f_<mV>_mhz         each supply's frequency, for review."""
-    files = _points(folder, "push_v")
-    try:
-        supplies = {float(key): path for key, path in files.items()}
-    except ValueError:
-        raise MeasureError(f"unexpected push file among {sorted(files)}") from None
-    missing = [v for v in PUSH_SUPPLIES if not any(abs(v - s) < 1e-6 for s in supplies)]
-    if missing or len(supplies) != len(PUSH_SUPPLIES):
-        raise MeasureError(f"push needs the supplies {PUSH_SUPPLIES}; found {sorted(supplies)}")
-    volts = sorted(supplies)
-    freqs = [_last_frequency_mhz(supplies[v], "vi_tank", 30e-9) for v in volts]
-    figures = {"pushing_mhz_per_v": steepest_slope(volts, freqs)}
-    figures |= {f"f_{round(v * 1000)}_mhz": f for v, f in zip(volts, freqs)}
-    return figures
+    pushing_mhz_per_v  the largest magnitude of the frequency slope between neighbouring supplies,
+                       each frequency over the last 16 ns of its plateau.
+    f_<mV>_mhz         each supply's frequency, for review.
+    drift_<mV>_mhz     each plateau's frequency over its last 8 ns less that over the 8 ns before:
+                       near 0 where the plateau has settled.
+    drift_max_mhz      the largest magnitude of those drifts."""
+    d = read_wrdata(os.path.join(folder, "push.txt"), ["time", "vdd_v", "vi_tank"], min_rows=1000)
+    t, vdd, tank = _col(d, "time"), _col(d, "vdd_v"), _col(d, "vi_tank")
+    spans = plateaus(t, vdd, PUSH_SUPPLIES)
+    figures, freqs, drifts = {}, [], []
+    for level, (first, last) in zip(PUSH_SUPPLIES, spans):
+        if last - first < PUSH_WINDOW:
+            raise MeasureError(f"the {level:g} V plateau lasts {(last - first) * 1e9:.1f} ns, under 16 ns")
+        f = frequency(t, tank, last - PUSH_WINDOW, last, level=0.0) / 1e6
+        early = frequency(t, tank, last - PUSH_WINDOW, last - PUSH_WINDOW / 2, level=0.0) / 1e6
+        late = frequency(t, tank, last - PUSH_WINDOW / 2, last, level=0.0) / 1e6
+        freqs.append(f)
+        drifts.append(late - early)
+        figures[f"f_{round(level * 1000)}_mhz"] = f
+        figures[f"drift_{round(level * 1000)}_mhz"] = late - early
+    return {"pushing_mhz_per_v": steepest_slope(PUSH_SUPPLIES, freqs),
+            "drift_max_mhz": largest_magnitude(drifts)} | figures
 
 
 BENCHES = {"wake": wake, "quad": quad, "band": band, "push": push}

@@ -211,9 +211,11 @@ VDD = 1.2
 T_WAKE_PIN = 30e-9
 T_FLAG = 190e-9
 T_EN_BUF = 250e-9
+T_READY = 281.25e-9
 
 
-def write_wake(folder, tau_tank_i=20e-9, tau_tank_q=30e-9, amp_i=1.1, amp_q=1.05):
+def write_wake(folder, tau_tank_i=20e-9, tau_tank_q=30e-9, amp_i=1.1, amp_q=1.05, t_ready=T_READY,
+               glitch=0.0):
     t = np.arange(0.0, 450e-9, 2e-12)
     w = 2 * math.pi * F0
     step = lambda t0, tr=100e-12: np.clip((t - t0) / tr, 0, 1)  # noqa: E731
@@ -228,12 +230,15 @@ def write_wake(folder, tau_tank_i=20e-9, tau_tank_q=30e-9, amp_i=1.1, amp_q=1.05
     tank_q = 0.65 * rise(100e-9, tau_tank_q) * np.sin(w * t - np.pi / 2)
     # supply current: head source from 60 ns, tau 10 ns: 90% at 83.03 ns; buffers add at EN_BUF
     i_vdd = -(3.6e-3 * rise(60e-9, 10e-9) + 3.2e-3 * a)
+    # a release glitch: all four outputs at VDD for `glitch` seconds from EN_BUF
+    high = (t >= T_EN_BUF) & (t < T_EN_BUF + glitch)
     cols = {
         "time": t, "v(VDD)": np.full_like(t, VDD), "v(WAKE)": VDD * step(T_WAKE_PIN - 50e-12),
         "v(AMP_OK)": VDD * step(T_FLAG - 50e-12), "v(EN_BUF)": VDD * step(T_EN_BUF - 50e-12),
         "i(vdd_src)": i_vdd,
-        "v(OIP)": VDD / 2 + out_i / 2, "v(OIN)": VDD / 2 - out_i / 2,
-        "v(OQP)": VDD / 2 + out_q / 2, "v(OQN)": VDD / 2 - out_q / 2,
+        "v(READY)": VDD * step(t_ready - 50e-12),
+        "v(OIP)": np.where(high, VDD, VDD / 2 + out_i / 2), "v(OIN)": np.where(high, VDD, VDD / 2 - out_i / 2),
+        "v(OQP)": np.where(high, VDD, VDD / 2 + out_q / 2), "v(OQN)": np.where(high, VDD, VDD / 2 - out_q / 2),
         "v(xdut.ip)": tank_i / 2, "v(xdut.in)": -tank_i / 2,
         "v(xdut.qp)": tank_q / 2, "v(xdut.qn)": -tank_q / 2,
     }
@@ -250,6 +255,24 @@ def test_wake_figures(tmp_path):
     assert fig["t_flag_ns"] == pytest.approx(160.0, abs=0.05)
     assert fig["t_head90_ns"] == pytest.approx(83.03 - 30.0, abs=0.5)
     assert fig["amp_at_flag"] == pytest.approx(1 - math.exp(-3), abs=0.01)  # the smaller, Q
+    assert fig["ready_margin_ns"] == pytest.approx(281.25 - 277.73, abs=0.5)
+    assert fig["all_high_ns"] == 0.0
+
+
+def test_wake_ready_before_valid_is_negative(tmp_path):
+    write_wake(tmp_path, t_ready=260e-9)
+    assert measure.wake(str(tmp_path))["ready_margin_ns"] == pytest.approx(260.0 - 277.73, abs=0.5)
+
+
+def test_wake_release_glitch_is_timed(tmp_path):
+    write_wake(tmp_path, glitch=3e-9)
+    assert measure.wake(str(tmp_path))["all_high_ns"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_wake_needs_ready(tmp_path):
+    write_wake(tmp_path, t_ready=500e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.wake(str(tmp_path))
 
 
 def test_wake_picks_the_worse_in_either_order(tmp_path):
@@ -269,7 +292,8 @@ def test_cli_prints_figures(tmp_path):
     done = run_cli("wake", str(tmp_path))
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
-    assert names == ["t_wake_ns", "swing_ratio", "f_mhz", "t_head90_ns", "t_flag_ns", "amp_at_flag"]
+    assert names == ["t_wake_ns", "swing_ratio", "f_mhz", "t_head90_ns", "t_flag_ns", "amp_at_flag",
+                     "ready_margin_ns", "all_high_ns"]
 
 
 def test_cli_fails_without_the_waveform(tmp_path):

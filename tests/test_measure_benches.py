@@ -30,14 +30,15 @@ def tone(t, f, amp=1.0, lag_deg=0.0):
 
 # ---- quad ---------------------------------------------------------------------------------------
 
-def quad_file(folder, lag_deg, f=2.44e9, tank=0.7, out=2.4):
+def quad_file(folder, lag_deg, f=2.44e9, tank=0.7, out=2.4, tank_lag_deg=None):
     t = np.arange(0.0, 60e-9, STEP)
     # Q leads for the first 20 ns (the bench's wrong-sequence start), then lags by lag_deg.
     early = np.where(t < 20e-9, -90.0, lag_deg)
+    early_tank = np.where(t < 20e-9, -90.0, lag_deg if tank_lag_deg is None else tank_lag_deg)
     write(folder / "quad.txt", {
         "time": t,
         "vi_out": tone(t, f, out / 2), "vq_out": out / 2 * np.sin(2 * math.pi * f * t - np.radians(early)),
-        "vi_tank": tone(t, f, tank), "vq_tank": tank * np.sin(2 * math.pi * f * t - np.radians(early)),
+        "vi_tank": tone(t, f, tank), "vq_tank": tank * np.sin(2 * math.pi * f * t - np.radians(early_tank)),
     })
 
 
@@ -51,6 +52,14 @@ def test_quad_lag_frequency_and_amplitude(tmp_path, lag):
     assert got["f_mhz"] == pytest.approx(2440.0, abs=0.05)
     assert got["tank_amp_v"] == pytest.approx(0.7, abs=0.002)
     assert got["out_pp_v"] == pytest.approx(2.4, abs=0.005)
+
+
+@pytest.mark.parametrize("tank_lag", [88.5, 91.5])
+def test_quad_tank_lag_apart_from_the_outputs(tmp_path, tank_lag):
+    quad_file(tmp_path, 90.0, tank_lag_deg=tank_lag)
+    got = measure.quad(tmp_path)
+    assert got["q_lag_tank_deg"] == pytest.approx(tank_lag, abs=0.02)
+    assert got["q_lag_deg"] == pytest.approx(90.0, abs=0.02)
 
 
 def test_quad_leading_reads_negative(tmp_path):
@@ -124,31 +133,54 @@ def test_band_garbled_file_fails(tmp_path):
 
 # ---- push ---------------------------------------------------------------------------------------
 
-SUPPLIES = ["1.08", "1.14", "1.20", "1.26", "1.32"]
+SUPPLIES = [1.08, 1.14, 1.20, 1.26, 1.32]
 
 
-def push_files(folder, freqs):
-    t = np.arange(0.0, 80e-9, STEP)
-    for volts, f in zip(SUPPLIES, freqs):
-        write(folder / f"push_v{volts}.txt", {"time": t, "vi_tank": tone(t, f * 1e6, 0.7)})
+def push_file(folder, freqs, drift_mhz=0.0, supplies=SUPPLIES):
+    """A supply staircase (70 ns, then 40 ns a step) and a tank tone whose frequency is freqs[k] on
+    plateau k; on the last plateau the frequency also ramps by drift_mhz over its last 16 ns."""
+    t = np.arange(0.0, 230e-9, STEP)
+    ends = [70e-9, 110e-9, 150e-9, 190e-9, 230e-9]
+    k = np.minimum(np.searchsorted(ends, t, side="right"), len(ends) - 1)
+    vdd = np.array(supplies)[k]
+    f = np.array(freqs)[k] * 1e6
+    ramp = np.clip((t - (230e-9 - 16e-9)) / 16e-9, 0.0, 1.0) * drift_mhz * 1e6
+    phase = 2 * math.pi * np.cumsum((f + ramp) * STEP)
+    write(folder / "push.txt", {"time": t, "vdd_v": vdd, "vi_tank": 0.7 * np.sin(phase)})
 
 
 def test_push_peak_between_the_ends_is_not_hidden(tmp_path):
     # end to end only 0.2 MHz over 0.24 V; the steep part is 0.6 MHz in 0.06 V = 10 MHz/V
-    push_files(tmp_path, [2440.0, 2440.6, 2441.2, 2440.7, 2440.2])
+    push_file(tmp_path, [2440.0, 2440.6, 2441.2, 2440.7, 2440.2])
     got = measure.push(tmp_path)
     assert got["pushing_mhz_per_v"] == pytest.approx(10.0, abs=0.3)
     assert got["f_1200_mhz"] == pytest.approx(2441.2, abs=0.02)
+    assert got["f_1080_mhz"] == pytest.approx(2440.0, abs=0.02)
+    assert got["drift_max_mhz"] == pytest.approx(0.0, abs=0.02)
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_push_prints_a_magnitude_of_either_sign(tmp_path, sign):
-    push_files(tmp_path, [2440.0 + sign * 0.3 * k for k in range(5)])   # 5 MHz/V
+    push_file(tmp_path, [2440.0 + sign * 0.3 * k for k in range(5)])   # 5 MHz/V
     assert measure.push(tmp_path)["pushing_mhz_per_v"] == pytest.approx(5.0, abs=0.3)
 
 
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_push_drift_on_the_last_plateau(tmp_path, sign):
+    # a linear ramp of 0.8 MHz over 16 ns: the late half averages 0.4 MHz above the early half
+    push_file(tmp_path, [2440.0] * 5, drift_mhz=sign * 0.8)
+    got = measure.push(tmp_path)
+    assert got["drift_1320_mhz"] == pytest.approx(sign * 0.4, abs=0.03)
+    assert got["drift_max_mhz"] == pytest.approx(0.4, abs=0.03)
+    assert got["drift_1080_mhz"] == pytest.approx(0.0, abs=0.02)
+
+
 def test_push_missing_supply_fails(tmp_path):
-    push_files(tmp_path, [2440.0] * 5)
-    (tmp_path / "push_v1.20.txt").unlink()
+    push_file(tmp_path, [2440.0] * 5, supplies=[1.08, 1.14, 1.14, 1.26, 1.32])
+    with pytest.raises(MeasureError):
+        measure.push(tmp_path)
+
+
+def test_push_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.push(tmp_path)
