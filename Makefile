@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl build main test pytest signoff pending clean
+.PHONY: all netlists rtl build main test pytest signoff pending clean mismatch crossings
 
 all: main
 
@@ -48,6 +48,19 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 test: build pytest signoff pending
+
+# Design sweeps outside CI, recorded in doc/.
+# mismatch: 100 seeds at typ and at slow, lag at the tanks and the outputs seed by seed.
+mismatch: build
+	signoff sim signoff/sweeps/mismatch.toml mismatch --out build/sweeps/mismatch
+	python3 benches/sweep_table.py mismatch build/sweeps/mismatch > build/sweeps/mismatch.md
+	cp build/sweeps/mismatch.md doc/mismatch.md
+
+# crossings: each block's shortest bench at the four crossings of the specification's ranges.
+crossings: build
+	signoff sim signoff/sweeps/crossings.toml band buf_loop idle --corner ss_hot,ff_cold,tt_pbcs,tt_pwcs --out build/sweeps/crossings
+	python3 benches/sweep_table.py crossings build/sweeps/crossings > build/sweeps/crossings.md
+	cp build/sweeps/crossings.md doc/crossings.md
 
 clean:
 	rm -rf build

@@ -1,15 +1,15 @@
-band: berthquad band codes at Vtune 0.2 and 1.0 V: margin by which the best code covers 2400 to 2483.5 MHz
-* Row band_coverage at every corner. Each point is a 40 ns run from a quadrature start (a decaying
-* burst into each tank, Q 90 deg behind I), frequency over its last 20 ns, good to about 1 MHz (DR-10).
-* The search runs at most three codes (six points): code 4; then the code whose range the first one's
-* centre points to (35 MHz a code); then the neighbour of the better one towards the uncovered edge.
-* benches/measure.py band reads band_c<code>_v<02|10>.txt and prints cover_margin_mhz (the best code's
-* smaller margin to the two band edges) and best_code.
+band: berthquad band codes at Vtune 0.2 and 1.0 V, margin of the best code to 2400 to 2483.5 MHz
+* ---------------------------------------------------------------------------------------------------
+* band.sp : band coverage, code search from quadrature starts
+* ---------------------------------------------------------------------------------------------------
 .param en_core=1 en_buf=1 code=4 vtune=0.6
 .include macro_fixture.spice
 .include held_pins.spice
+
+* quadrature start
 iki xdut.in xdut.ip sin(0 3m 2.44g 0 1e9 0)
 ikq xdut.qn xdut.qp sin(0 3m 2.44g 0 1e9 -90)
+
 .control
 save v(xdut.ip) v(xdut.in)
 set wr_singlescale
@@ -19,6 +19,10 @@ let flo = vector(8)*0
 let tried = vector(8)*0
 let c = 4
 let npass = 0
+
+* code search, at most three codes
+* Code 4 first, then the code its centre points to (35 MHz a code), then the better one's neighbour
+* towards the uncovered edge; each point is a 40 ns run, its frequency over the last 20 ns.
 while npass < 3
   let tried[c] = 1
   alterparam code = $&c

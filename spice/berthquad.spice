@@ -1,20 +1,39 @@
-* berthquad: the analog macro (upper level, hand-written SPICE).
-* qvco_core (the drawn core), two lumped Q = 10 inductors (spice/ind_q10.spice, outside the core),
-* four identical output buffers and the amplitude detector.
-* Every tank node carries the same loads: one buffer each, and the detector on all four.
-*
-* Ports: VDD VSS IREF EN_CORE EN_BUF B0 B1 B2 VTUNE OIP OIN OQP OQN AMP_OK
-* Inner nodes for the benches: xdut.ip xdut.in xdut.qp xdut.qn (tanks),
-* xdut.xqvco.head_i xdut.xqvco.head_q (head nodes) when the instance is xdut.
+* ---------------------------------------------------------------------------------------------------
+* berthquad.spice : the analog macro, core, inductors, buffers, detector
+* ---------------------------------------------------------------------------------------------------
 .subckt berthquad VDD VSS IREF EN_CORE EN_BUF B0 B1 B2 VTUNE OIP OIN OQP OQN AMP_OK
+
+* core
 XQVCO VDD VSS IREF EN_CORE B0 B1 B2 VTUNE IP IN QP QN IDET qvco_core
-* centre taps to VSS: the tanks are centred at ground
+
+* inductors, centre taps at VSS
 XLI IP IN VSS ind_q10
 XLQ QP QN VSS ind_q10
-* buffers: the self-bias loop is closed here (FBO tied to FBI); benches/buf_loop.sp breaks it
+
+* buffers
+* The self-bias loop is closed here (FBO to FBI); benches/buf_loop.sp breaks it.
 XBIP VDD VSS IP EN_BUF OIP FBIP FBIP buffer
 XBIN VDD VSS IN EN_BUF OIN FBIN FBIN buffer
 XBQP VDD VSS QP EN_BUF OQP FBQP FBQP buffer
 XBQN VDD VSS QN EN_BUF OQN FBQN FBQN buffer
+
+* detector
 XDET VDD VSS IP IN QP QN IDET EN_CORE AMP_OK detector
+
+* tank wiring outside the core
+* Floorplan: inductor I left of the core, inductor Q right, mirrored about the core's vertical axis;
+* each tank pin leaves the core on TopMetal2 and reaches its inductor port over 60 um (3 um wide); its
+* buffer sits beside that port, 50 um of 1 um Metal5 away; the detector lies on the axis, 50 um of 1 um
+* Metal5 from each of the four pins. Every tank node carries the same wire:
+*   inductor lead, TopMetal2 60 x 3 um     1.5 fF
+*   buffer lead, Metal5 50 x 1 um          3.0 fF   (about 6 fF per 100 um)
+*   detector lead, Metal5 50 x 1 um        3.0 fF
+*   a node                                 7.5 fF
+* The integrator's routing must hold these leads matched between the four nodes to 0.2 fF
+* (1 fF on one core's nodes moves the quadrature by about 1.5 deg).
+XWIP IP VSS cparasitic C=7.5f
+XWIN IN VSS cparasitic C=7.5f
+XWQP QP VSS cparasitic C=7.5f
+XWQN QN VSS cparasitic C=7.5f
+
 .ends berthquad

@@ -137,14 +137,14 @@ SUPPLIES = [1.08, 1.14, 1.20, 1.26, 1.32]
 
 
 def push_file(folder, freqs, drift_mhz=0.0, supplies=SUPPLIES):
-    """A supply staircase (70 ns, then 40 ns a step) and a tank tone whose frequency is freqs[k] on
+    """A supply staircase (100 ns, then 40 ns a step) and a tank tone whose frequency is freqs[k] on
     plateau k; on the last plateau the frequency also ramps by drift_mhz over its last 16 ns."""
-    t = np.arange(0.0, 230e-9, STEP)
-    ends = [70e-9, 110e-9, 150e-9, 190e-9, 230e-9]
+    t = np.arange(0.0, 260e-9, STEP)
+    ends = [100e-9, 140e-9, 180e-9, 220e-9, 260e-9]
     k = np.minimum(np.searchsorted(ends, t, side="right"), len(ends) - 1)
     vdd = np.array(supplies)[k]
     f = np.array(freqs)[k] * 1e6
-    ramp = np.clip((t - (230e-9 - 16e-9)) / 16e-9, 0.0, 1.0) * drift_mhz * 1e6
+    ramp = np.clip((t - (260e-9 - 16e-9)) / 16e-9, 0.0, 1.0) * drift_mhz * 1e6
     phase = 2 * math.pi * np.cumsum((f + ramp) * STEP)
     write(folder / "push.txt", {"time": t, "vdd_v": vdd, "vi_tank": 0.7 * np.sin(phase)})
 
