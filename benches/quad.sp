@@ -16,10 +16,11 @@ ikq xdut.qn xdut.qp sin(0 3m 2.44g 0 1e9 90)
 save v(oip) v(oin) v(oqp) v(oqn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) i(vdd_src)
 + v(xdut.xqvco.head_i) v(xdut.xqvco.head_q) v(xdut.xqvco.xci.wp) v(xdut.xqvco.xci.wn)
 + v(xdut.xqvco.xcq.wp) v(xdut.xqvco.xcq.wn)
-tran 2p 160n 0 2p
+* 120 ns at a 4 ps step: the lag within 0.03 deg of a 160 ns run at 2 ps (doc/design-notes.md)
+tran 2p 120n 0 4p
 
 * supply current, last 20 ns
-meas tran i_dd_avg avg i(vdd_src) from=140n to=160n
+meas tran i_dd_avg avg i(vdd_src) from=100n to=120n
 let i_dd_ma = -i_dd_avg*1e3
 print i_dd_ma
 
@@ -32,14 +33,14 @@ let fws_ip = v(xdut.xqvco.head_i) - v(xdut.xqvco.xci.wp)
 let fws_in = v(xdut.xqvco.head_i) - v(xdut.xqvco.xci.wn)
 let fws_qp = v(xdut.xqvco.head_q) - v(xdut.xqvco.xcq.wp)
 let fws_qn = v(xdut.xqvco.head_q) - v(xdut.xqvco.xcq.wn)
-meas tran fwd1 max fwd_ip from=140n to=160n
-meas tran fwd2 max fwd_in from=140n to=160n
-meas tran fwd3 max fwd_qp from=140n to=160n
-meas tran fwd4 max fwd_qn from=140n to=160n
-meas tran fws1 max fws_ip from=140n to=160n
-meas tran fws2 max fws_in from=140n to=160n
-meas tran fws3 max fws_qp from=140n to=160n
-meas tran fws4 max fws_qn from=140n to=160n
+meas tran fwd1 max fwd_ip from=100n to=120n
+meas tran fwd2 max fwd_in from=100n to=120n
+meas tran fwd3 max fwd_qp from=100n to=120n
+meas tran fwd4 max fwd_qn from=100n to=120n
+meas tran fws1 max fws_ip from=100n to=120n
+meas tran fws2 max fws_in from=100n to=120n
+meas tran fws3 max fws_qp from=100n to=120n
+meas tran fws4 max fws_qn from=100n to=120n
 compose fw_all values $&fwd1 $&fwd2 $&fwd3 $&fwd4 $&fws1 $&fws2 $&fws3 $&fws4
 let well_fwd_v = vecmax(fw_all)
 print well_fwd_v

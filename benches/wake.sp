@@ -56,7 +56,7 @@ save v(vdd) v(clk) v(wake) v(amp_ok) v(en_core) v(en_buf) v(ready) v(timeout) i(
 + v(oip) v(oin) v(oqp) v(oqn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 * A round 4 ps step divides the sources' breakpoints and left ngspice a 2.5e-24 s step
 * ('timestep too small' at the kit's flip-flop): 3.99 ps.
-tran 2p 330n 0 3.99p
+tran 2p 260n 0 7.99p
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(vdd) v(clk) v(wake) v(amp_ok) v(en_core) v(en_buf) v(ready) v(timeout) i(vdd_src)

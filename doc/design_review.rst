@@ -1,0 +1,175 @@
+.. ------------------------------------------------------------------------------------------------
+.. design_review.rst : berthquad design review findings and their tests
+.. ------------------------------------------------------------------------------------------------
+
+berthquad design review
+=======================
+
+1. Review table
+---------------
+
+The plan was reviewed before any circuit existed (DR-1 to DR-13), its wake-up sequencing and pushing
+sweep were reviewed again on the first netlists (R2-1, R2-2), and the first whole circuit was reviewed
+on its schematic sign-off (RV-1 to RV-12). Each finding is listed below with the case that showed it,
+its severity, the fix or the reason for none, and the test or run that covers it. Runs named quad,
+band, push, wake, idle and buf_loop are the benches of ``signoff/berthquad.toml``, run by
+``signoff run`` in CI at the typ, slow and fast corners; their figures are in the README's table.
+Design benches and sweeps (``make mismatch``, ``make crossings``) are run outside CI and recorded
+in ``doc/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - DR-1
+     - Without a coupling phase shift the sequence selection is weak: a start near the Q-leading
+       sequence recovers slowly or stays there.
+     - high
+     - Series rppd between each coupling MIM and its well (lag about 40 deg), wired so that Q lags I.
+     - Every quad run starts in the Q-leading sequence and must end lagging (phase_error,
+       phase_error_mismatch); the wake bench starts from seeded noise.
+   * - DR-2
+     - Bulk coupling is nearly in phase, so its mismatch sensitivity is about three times that of
+       90-degree coupling.
+     - high
+     - Coupling lag about 40 deg; sensitivity measured on the schematic (1 fF on one core's nodes).
+     - ``benches/skew.sp`` at +1 and -1 fF; ``make mismatch`` (100 seeds at typ and slow,
+       ``doc/mismatch.md``). The model's error against mismatch is not built (signoff/pending).
+   * - DR-3
+     - At the planned tank mismatch the 10-seed row passes by chance.
+     - high
+     - Varactors, pair devices and resistors drawn as independent instances; buffers redesigned
+       (RV-2).
+     - phase_error_mismatch (10 seeds); ``make mismatch``.
+   * - DR-4
+     - The head-source gate filter is slew-limited by IREF, so wake takes 320 to 400 ns at slow.
+     - high
+     - Gate-node C about 1.1 pF and a cascode-gate kick.
+     - wake_time at every corner; the wake bench prints t_head90_ns.
+   * - DR-5
+     - AMP_OK can rise while the detector's bias is still rising.
+     - medium
+     - A pull-down of one fifth of the tail on the comparator output, AMP_OK gated low by EN_CORE.
+     - The wake bench prints t_flag_ns and amp_at_flag at every corner.
+   * - DR-6
+     - The bench's IREF sink conflicts with the 2 uA disabled row.
+     - high
+     - A transistor sink whose compliance ends at VSS, and an NMOS cut of the reference branch at
+       the pin (a PMOS there does not conduct at slow; ``doc/design-notes.md``).
+     - idle_current at fast with the reference powered.
+   * - DR-7
+     - R_p counted only the inductor's loss.
+     - medium
+     - Loaded-Q budget with every device simulated with its RF losses (RV-1).
+     - supply_current; quad prints tank_amp_v. The model's Q_L and phase noise are not built
+       (signoff/pending).
+   * - DR-8
+     - Supply-dependent tank loads were not budgeted.
+     - high
+     - Off bank switches biased from the head node; buffer input isolated from its supply (RV-3).
+     - pushing at every corner; ``benches/load_c.sp`` prints each load's C at 1.08 and 1.32 V.
+   * - DR-9
+     - The model's 1/(2 pi sqrt(LC)) misses 1 to 2%.
+     - medium
+     - Coupled two-tank equation with large-signal capacitances.
+     - model_frequency; the model is not built (signoff/pending).
+   * - DR-10
+     - The sweeps as planned do not fit CI.
+     - medium
+     - Band from quadrature starts, at most six points; 0.1 deg only in quad and push.
+     - CI wall time in the README.
+   * - DR-11
+     - The wake budget left out the release register.
+     - medium
+     - en_buf from the second synchroniser stage and the state, with no third register.
+     - wake_time with WAKE at the worst clock phase. The sequencer's own bench is not built
+       (signoff/pending).
+   * - DR-12
+     - Signed figures fail rows that hold a lone max.
+     - medium
+     - Magnitudes printed (pushing, drift).
+     - ``tests/test_measure_benches.py``, both signs.
+   * - DR-13
+     - The wells forward-bias at peak swing.
+     - low
+     - Rule restated: under 0.3 V forward at peak.
+     - quad prints well_fwd_v at every corner.
+   * - R2-1
+     - A one-clock sleep releases the buffers from a stale synchronised AMP_OK.
+     - high
+     - Both synchroniser stages and the release register cleared in sleep and at the edge that
+       enters it.
+     - Not yet covered by a test: the sequencer's self-checking bench is not built
+       (signoff/pending, seq_bench).
+   * - R2-2
+     - Pushing from the two end supplies can hide a steep slope between them.
+     - medium
+     - Five supplies, the steepest neighbour slope printed.
+     - push at every corner; a test with a peak between the ends.
+   * - RV-1
+     - Tank devices simulated without their RF losses: a varactor side with Q 6000 instead of 3.
+     - high
+     - rfmode=1 on the pair devices, varactors and bank switches; varactor resized; current,
+       detector threshold and band re-centred.
+     - ``benches/varactor_cv.sp`` (C and Q at three tunes, each corner); every row re-run.
+   * - RV-2
+     - The buffers set the quadrature spread (sigma 1.8 deg of their own at review).
+     - high
+     - Buffer redesign.
+     - ``make mismatch`` (``doc/mismatch.md``); phase_error_mismatch.
+   * - RV-3
+     - Pushing missed at typ and fast from the buffer's input C.
+     - high
+     - Buffer redesign.
+     - pushing at every corner; ``benches/buf_cin.sp``.
+   * - RV-4
+     - Band coverage fails at typical transistors with bcs passives.
+     - high
+     - Bank and fixed MIM re-planned for 20 MHz of margin with a spare code.
+     - band at every corner; ``make crossings`` (``doc/crossings.md``).
+   * - RV-5
+     - Magic's extraction drops the well's junction to substrate.
+     - medium
+     - Rows held from 0.5x to 2x of the well's C.
+     - A design run of quad at both ends of the well C (``doc/design-notes.md``); listed on
+       signoff/pending with the reason.
+   * - RV-6
+     - Tank wiring outside the core neither drawn nor estimated.
+     - medium
+     - Per-node wire C in ``spice/berthquad.spice`` from a mirrored floorplan, detector on the axis.
+     - ``benches/skew.sp`` at +1 and -1 fF (``doc/design-notes.md``).
+   * - RV-7
+     - At release all four outputs go high together for about 3 ns, and READY rises with them.
+     - medium
+     - READY one clock after EN_BUF; buffer release reworked.
+     - The wake bench prints ready_margin_ns (at least 0) and all_high_ns (0).
+   * - RV-8
+     - CI would pass 30 minutes.
+     - medium
+     - Runs shortened where their resolution allows (push in one run).
+     - CI wall time in the README.
+   * - RV-9
+     - The wake bench started from a failed operating point.
+     - low
+     - See the wake bench.
+     - The wake run's log.
+   * - RV-10
+     - Tuning gain varies 4:1.
+     - low
+     - Varactor C-V centred in the tune range with its resize (RV-1).
+     - ``benches/varactor_cv.sp``; band prints the ends of each code.
+   * - RV-11
+     - Files open with summaries; the review table was not where the specification puts it.
+     - low
+     - Ruled banners, bare-label comments; this table.
+     - Read at review.
+   * - RV-12
+     - Pushing was read from a frequency still settling.
+     - medium
+     - One run over a supply staircase, the tune held through 100 ohm, each plateau's drift printed.
+     - push prints drift_max_mhz and each plateau's drift.

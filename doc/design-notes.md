@@ -99,3 +99,18 @@ transistor-level schematic runs unless a line says otherwise; each names the ben
 - **The wake run took 18 minutes** for a 400 ns window at typical on a loaded machine, near the bench's
   time limit. Fix: the window cut to 330 ns (the last 50 ns still start some 250 ns after WAKE) and the
   bench given 25 minutes.
+
+## Benches
+- **Pushing read from a drifting frequency.** One run over a supply staircase (1.08 V for 70 ns, then
+  40 ns a step) at typical gave 6.89 MHz/V, with the frequency still falling by 0.06 MHz per 8 ns at the
+  end of the first plateau and by 0.01 to 0.03 MHz per 8 ns after each step (push bench, schematic,
+  before rfmode). Cause: the varactors take charge from VTUNE as the swing changes, and the loop
+  filter's 10 kOhm and 10 pF settle it with a 100 ns pole, so every supply step starts a slow drift of
+  the tune voltage. Fix: the push bench holds the tune through 100 ohm (the static value is the same),
+  and the first plateau is 100 ns. The same run then drifted by at most 0.003 MHz per 8 ns after each
+  step, 0.027 at the end of a 70 ns first plateau, and gave 6.07 MHz/V.
+- **quad ran 160 ns at a 2 ps step.** At typical the lag from the Q-leading start read 91.35, 90.09,
+  89.93, 89.97 and 90.00 deg over the 20 ns windows ending at 70, 80, 100, 120 and 160 ns, and a 4 ps
+  maximum step changed each of these by at most 0.03 deg (90.00 against 90.00 at 160 ns) while the
+  frequency moved by 2 MHz (quad bench, schematic, before rfmode, two runs). The bench now runs 120 ns
+  at 4 ps: its lag lies within 0.03 deg of the 160 ns figure, and the run takes about half the time.
