@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl build main test pytest signoff pending clean
+.PHONY: all netlists rtl build main test pytest signoff pending clean layout
 
 all: main
 
@@ -25,7 +25,22 @@ build/wake_seq.vvp: rtl/wake_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-build: netlists rtl
+build: netlists rtl layout
+
+# The drawn core: Magic draws it from layout/qvco_core.tcl (device sizes are the script's constants),
+# layout/fixgds.py adds the EXTBlock and nSD that Magic leaves off poly resistors. LVS compares it
+# with spice/qvco_core.spice over its four leaves, their estimated wire loads (cparasitic) left out.
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN    := xcore varactor capbank headsrc
+layout: build/layout/qvco_core.gds build/layout/qvco_core.spice
+build/layout/qvco_core.gds: layout/qvco_core.tcl layout/fixgds.py
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/qvco_core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q '^qvco_core: bbox' $(@D)/magic.log || { tail -20 $(@D)/magic.log; exit 1; }
+	klayout -zz -rd gds=$@ -r layout/fixgds.py
+build/layout/qvco_core.spice: spice/qvco_core.spice $(DRAWN:%=build/xschem/%.spice) | build/layout/qvco_core.gds
+	{ cat spice/qvco_core.spice; for c in $(DRAWN); do \
+	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/ cparasitic /d' build/xschem/$$c.spice; done; } > $@
 
 # xschem needs $HOME/.xschem (CI runs with an empty HOME); undo in memory lets many start at once.
 build/xschem/%.spice: xschem/%.sch

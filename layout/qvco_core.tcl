@@ -1,0 +1,478 @@
+#==================================================================================================
+# qvco_core.tcl: the drawn core of berthquad, Magic Tcl
+#==================================================================================================
+# run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+#      layout/qvco_core.tcl   (from build/layout; make layout)
+
+# ---- device sizes (build/xschem/*.spice, spice/qvco_core.spice) ----------------------------------
+# pmos: w a finger, nf fingers; a group of parallel instances is one device of their fingers
+set PAIR_W      2.0     ;# xcore M1_k, M2_k: 4u/0.2u ng=2
+set PAIR_L      0.2
+set PAIR_NF     32      ;# 16 instances x ng 2, one n-well a drain
+set VAR_W       2.5     ;# varactor: 5u/0.8u ng=2
+set VAR_L       0.8
+set VAR_NF      16      ;# 8 instances x ng 2 a side
+set CC_W        15.0    ;# xcore XCC1/2 cap_cmim coupling
+set RS_W        2.0     ;# xcore XRS1/2 rppd series
+set RS_L        8.4
+set RB_W        0.5     ;# xcore XRB1/2 rhigh well bias
+set RB_L        11.8
+set BANK_C      {5.7 8.06 11.4}  ;# capbank XCA/XCB unit side, bits 0 1 2
+set BANK_NF     {5 10 20}        ;# capbank XS switch fingers, 2u/0.13u each
+set BANK_SW_W   2.0
+set BANK_RW     0.5     ;# capbank XRA/XRB rhigh
+set BANK_RL     17.0
+set BANK_INV_W  0.5     ;# capbank XIP/XIN inverter, l 0.13
+set BANK_CF     16.8    ;# capbank XCF fixed cap_cmim, four a bank
+set HS_M3_W     8.0     ;# headsrc XM3/XM5 280u/0.2u ng=35
+set HS_M3_NF    35
+set HS_M4_W     12.0    ;# headsrc XM4/XM6 420u/0.2u ng=35
+set HS_M4_NF    35
+set HS_L        0.2
+set HS_M1_W     8.0     ;# headsrc XM1 (reference)
+set HS_M2_W     12.0    ;# headsrc XM2 (reference cascode)
+set HS_M7_W     1.6     ;# headsrc XM7 (detector bias)
+set HS_M8_W     2.4     ;# headsrc XM8
+set HS_M9_W     4.0     ;# headsrc XM9 nmos enable, l 0.13
+set HS_R1       {0.5 4.0}   ;# headsrc XR1 rppd w l
+set HS_R2       {0.5 36.0}  ;# headsrc XR2 rsil w l (gate filter)
+set HS_C1       16.0    ;# headsrc XC1 cap_cmim (gate filter)
+set HS_C2       30.0    ;# headsrc XC2 cap_cmim (kick)
+set HS_SW_P     1.0     ;# headsrc XM10 XM11 XM13, l 0.13
+set HS_SW_N     0.5     ;# headsrc XM12 XM14 XM15, l 0.13
+set HS_KICK_W   4.0     ;# headsrc XM16 XM17, l 0.13
+set LMIN        0.13
+
+# ---- rules drawn by (the kit's KLayout deck measures them) -----------------------------------------
+set LU_B        20.0    ;# LU.b: N+ outside a well within 20 um of a substrate tie (each nmos has its ring)
+set M1_E        0.22    ;# M1.e: space beside Metal1 wider than 0.3 um over a run above 1 um
+set M1_F        0.6     ;# M1.f: space where Metal1 width and run pass 10 um
+set MX_E        0.24    ;# M2.e..M5.e: space beside Metal2..5 wider than 0.39 um
+set MX_F        0.6     ;# M2.f..M5.f: space where width and run pass 10 um (cap plates)
+set TM2_BR      5.0     ;# TM2.bR: TopMetal2 space beside lines wider than 5 um
+set V_BOX       0.2     ;# Via1..Via4 cut 0.19 with 5 nm border
+set V5_BOX      0.9     ;# TopVia1
+set V6_BOX      2.0     ;# TopVia2
+
+# ---- floorplan ------------------------------------------------------------------------------------
+set DEV_GAP     2.0     ;# between devices in a row (wells of different nets)
+set TRK_W       0.38    ;# Metal3 track, narrow line
+set TRK_PITCH   [expr {0.38 + $MX_E + 0.08}]
+set TRK_TANK    1.0     ;# tank and head tracks, wide line
+set TRUNK_W     0.38    ;# Metal4 trunk in the spine
+set TRUNK_TANK  1.0
+set TRUNK_GAP   [expr {$MX_E + 0.16}]
+set CH_GAP      1.0     ;# row edge to first track
+set PAD_V       0.4     ;# metal pad around a Via1..Via4
+set CAP_TAB     1.2     ;# cap plate edge to its bottom-plate pin
+set TM_W        2.0     ;# TopMetal1 tab of a cap's top plate
+set PIN_TM2     4.0     ;# tank pin on TopMetal2, under the wide-line width
+set WIDE_NETS   {IP IN QP QN HEAD_I HEAD_Q VDD VSS}
+
+units microns
+snap internal
+set TOP qvco_core
+load $TOP -silent
+box values 0 0 0 0
+
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+set DEFER 0
+set DEFERRED {}
+proc rect {layer x1 y1 x2 y2} {
+    global DEFER DEFERRED
+    if {$DEFER} { lappend DEFERRED [list $layer $x1 $y1 $x2 $y2]; return }
+    box values [g [expr {min($x1,$x2)}]] [g [expr {min($y1,$y2)}]] [g [expr {max($x1,$x2)}]] [g [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc sq {layer x y s} { set h [expr {$s / 2.0}]; rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+
+# via stack at (x, y) between metal levels lo and hi (1..7)
+proc stack {x y lo hi} {
+    global V_BOX PAD_V V5_BOX V6_BOX
+    for {set k $lo} {$k < $hi} {incr k} {
+        if {$k <= 4} {
+            sq metal$k $x $y $PAD_V; sq metal[expr {$k+1}] $x $y $PAD_V; sq via$k $x $y $V_BOX
+        } elseif {$k == 5} {
+            sq metal5 $x $y [expr {$V5_BOX + 0.2}]; sq metal6 $x $y 2.0; sq via5 $x $y $V5_BOX
+        } else {
+            sq metal6 $x $y 3.0; sq metal7 $x $y 3.0; sq via6 $x $y $V6_BOX
+        }
+    }
+}
+
+# ---- a generated device: its paint read back from the cell Magic wrote ----------------------------
+proc readmag {cell} {
+    set f [open $cell.mag]; set txt [read $f]; close $f
+    set scale 0.01; set layer ""; set geo [dict create]
+    foreach line [split $txt "\n"] {
+        if {[regexp {^magscale 1 2} $line]} { set scale 0.005 }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d] && $layer ne "checkpaint"} {
+            dict lappend geo $layer [list [expr {$a*$scale}] [expr {$b*$scale}] [expr {$c*$scale}] [expr {$d*$scale}]]
+        }
+    }
+    return $geo
+}
+proc bbox {rs} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rs { lassign $r a b c d
+        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]; set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}] }
+    return [list $x1 $y1 $x2 $y2]
+}
+proc layers {geo names} { set rs {}; foreach n $names { if {[dict exists $geo $n]} { lappend rs {*}[dict get $geo $n] } }; return $rs }
+
+set NDEV 0
+set GEO [dict create]
+# place device: returns {x1 y1 x2 y2} and records its pins {net x y dir}
+proc place {kind params x y flip anchor} {
+    global NDEV GEO
+    set inst d[incr NDEV]
+    select clear
+    box values 0 0 0 0
+    magic::gencell sg13g2::$kind $inst {*}$params
+    set cell [instance list celldef $inst]
+    if {![dict exists $GEO $cell]} { writeall force $cell; dict set GEO $cell [readmag $cell] }
+    set geo [dict get $GEO $cell]
+    set all {}; dict for {k v} $geo { lappend all {*}$v }
+    lassign [bbox $all] cx1 cy1 cx2 cy2
+    select cell $inst
+    if {$flip} { sideways }
+    if {$anchor eq "R"} { set x [expr {$x - ($cx2 - $cx1)}] }
+    set x [g $x]; set y [g $y]
+    move to $x $y
+    set tx [list $x $y $cx1 $cx2 $cy1 $flip]
+    return [list $geo $tx [expr {$x + $cx2 - $cx1}] [expr {$y + $cy2 - $cy1}]]
+}
+proc tx {t px py} {
+    lassign $t x y cx1 cx2 cy1 flip
+    if {$flip} { set X [expr {$x + $cx2 - $px}] } else { set X [expr {$x + $px - $cx1}] }
+    return [list [g $X] [g [expr {$y + $py - $cy1}]]]
+}
+
+# pins of a placed device: list of {net x y dir}, dir up or dn, on Metal2
+proc pins {kind geo t nets} {
+    set m2 [layers $geo {metal2 via1}]
+    set out {}
+    if {[string match *mos $kind]} {
+        lassign $nets D G S B
+        set sd [lsort -real -unique [lmap r [layers $geo {pdiffc ndiffc}] { expr {([lindex $r 0] + [lindex $r 2]) / 2.0} }]]
+        set dy1 [lindex [bbox [layers $geo {pdiffc ndiffc}]] 1]
+        set i 0
+        foreach xc $sd {
+            set top -1e9
+            foreach r $m2 { lassign $r a b c d; if {$a <= $xc && $c >= $xc && $d > $dy1} { set top [expr {max($top,$d)}] } }
+            lappend out [list [expr {$i % 2 ? $S : $D}] {*}[tx $t $xc $top] up]
+            incr i
+        }
+        set pcx [bbox [layers $geo polycont]]
+        set gx [expr {([lindex $pcx 0] + [lindex $pcx 2]) / 2.0}]
+        set bot 1e9
+        foreach r $m2 { lassign $r a b c d; if {$d < $dy1 && $a <= $gx && $c >= $gx} { set bot [expr {min($bot,$b)}] } }
+        lappend out [list $G {*}[tx $t $gx $bot] dn]
+        set xs [expr {[lindex $sd 0] - 0.15}]
+        set ring {}
+        foreach r $m2 { if {[lindex $r 2] < $xs} { lappend ring $r } }
+        lassign [bbox $ring] a b c d
+        if {$B ne ""} { lappend out [list $B {*}[tx $t [expr {($a+$c)/2.0}] $d] up] }
+    } elseif {$kind eq "cap_cmim"} {
+        lassign $nets T Bn
+        global CAP_TAB TM_W MX_F
+        lassign [bbox [layers $geo metal5]] a b c d
+        lassign [tx $t $a $d] X1 Y1
+        lassign [tx $t $c $b] X2 Y0
+        if {$X1 > $X2} { lassign [list $X2 $X1] X1 X2 }
+        set X1 [expr {$X1}]
+        # bottom plate: Metal5 tab up at the left
+        set bx [expr {$X1 + 1.0}]
+        rect metal5 [expr {$bx-0.3}] [expr {$Y1-0.1}] [expr {$bx+0.3}] [expr {$Y1+$CAP_TAB}]
+        stack $bx [expr {$Y1+$CAP_TAB-0.2}] 2 5
+        lappend out [list $Bn $bx [expr {$Y1+$CAP_TAB}] up]
+        # top plate: TopMetal1 tab up at the right, TopVia1 onto a Metal5 island
+        set tx2 [expr {$X2 - 2.0}]
+        set ty [expr {$Y1 + $MX_F + 1.6}]
+        lassign [bbox [layers $geo mimcapcontact]] ma mb mc md
+        lassign [tx $t 0 $md] dummy MY
+        rect metal6 [expr {$tx2-$TM_W/2}] [expr {$MY-$TM_W}] [expr {$tx2+$TM_W/2}] [expr {$ty+1.0}]
+        stack $tx2 $ty 2 6
+        lappend out [list $T $tx2 [expr {$ty+0.2}] up]
+    } else {
+        lassign $nets R1 R2
+        set pc [lsort -real -index 1 [layers $geo polycont]]
+        set lo [lindex $pc 0]; set hi [lindex $pc end]
+        set x [expr {([lindex $hi 0] + [lindex $hi 2]) / 2.0}]
+        set top -1e9; set bot 1e9
+        foreach r $m2 { lassign $r a b c d; set top [expr {max($top,$d)}]; set bot [expr {min($bot,$b)}] }
+        lappend out [list $R1 {*}[tx $t $x $top] up]
+        lappend out [list $R2 {*}[tx $t $x $bot] dn]
+    }
+    return $out
+}
+
+# ---- netlist of the core, as rows of devices -------------------------------------------------------
+# A device: {kind params nets}; nets in the core's own names, resolved by core (I or Q):
+# HEAD TP TN CP CN (xcore ports), SX (head branch source), the rest prefixed by the core's instance.
+proc net {core n} {
+    set map(I) {HEAD HEAD_I TP IP TN IN CP QP CN QN SX SI}
+    set map(Q) {HEAD HEAD_Q TP QP TN QN CP IN CN IP SX SQ}
+    if {[dict exists $map($core) $n]} { return [dict get $map($core) $n] }
+    if {[regexp {^(WP|WN|XP|XN)$} $n]} { return XC${core}_$n }
+    if {[regexp {^(A|K|D)[0-9]$} $n]} { return XB${core}_$n }
+    return $n
+}
+proc pmos {w l nf nets} { return [list sg13_lv_pmos [list w $w l $l nf $nf guard 1 conn_gates 1 topc 0 botc 1 viagate 100 viagl 100] $nets] }
+proc nmos {w l nf nets} { return [list sg13_lv_nmos [list w $w l $l nf $nf guard 1 conn_gates 1 topc 0 botc 1 viagate 100 viagl 100] $nets] }
+proc cap  {s nets}       { return [list cap_cmim [list w $s l $s] $nets] }
+proc res  {kind w l nets} { return [list $kind [list w $w l $l bar 0] $nets] }
+
+# bank bit b of a core: caps, switch, bias resistors, inverter
+proc bankbit {b} {
+    global BANK_C BANK_NF BANK_SW_W BANK_RW BANK_RL BANK_INV_W LMIN
+    set c [lindex $BANK_C $b]
+    return [list \
+        [cap $c [list TP A$b]] \
+        [nmos $BANK_SW_W $LMIN [lindex $BANK_NF $b] [list A$b B$b K$b VSS]] \
+        [cap $c [list K$b TN]] \
+        [res rhigh $BANK_RW $BANK_RL [list A$b D$b]] \
+        [res rhigh $BANK_RW $BANK_RL [list K$b D$b]] \
+        [pmos $BANK_INV_W $LMIN 1 [list D$b B$b HEAD VDD]] \
+        [nmos $BANK_INV_W $LMIN 1 [list D$b B$b VSS VSS]] ]
+}
+
+# rows, top to bottom: {left-core devices} drawn left of the spine, mirrored right for the other core
+# (I Q / Q I: a row whose left is I is followed by one whose left is Q)
+set ROWS {}
+lappend ROWS [list I [list [cap $CC_W {CP XP}] [res rppd $RS_W $RS_L {XP WP}] [res rhigh $RB_W $RB_L {HEAD WP}] \
+                          [pmos $PAIR_W $PAIR_L $PAIR_NF {TP TN HEAD WP}]]]
+lappend ROWS [list Q [list [cap $CC_W {CN XN}] [res rppd $RS_W $RS_L {XN WN}] [res rhigh $RB_W $RB_L {HEAD WN}] \
+                          [pmos $PAIR_W $PAIR_L $PAIR_NF {TN TP HEAD WN}]]]
+lappend ROWS [list I [list [pmos $VAR_W $VAR_L $VAR_NF {VTUNE TP VTUNE VTUNE}]]]
+lappend ROWS [list Q [list [pmos $VAR_W $VAR_L $VAR_NF {VTUNE TN VTUNE VTUNE}]]]
+lappend ROWS [list I [concat [bankbit 0] [bankbit 1]]]
+lappend ROWS [list Q [bankbit 2]]
+lappend ROWS [list I [list [cap $BANK_CF {TP VSS}] [cap $BANK_CF {TN VSS}]]]
+lappend ROWS [list Q [list [cap $BANK_CF {TP VSS}] [cap $BANK_CF {TN VSS}]]]
+lappend ROWS [list I [list [pmos $HS_M3_W $HS_L $HS_M3_NF {SX GO VDD VDD}] [pmos $HS_M4_W $HS_L $HS_M4_NF {HEAD CB SX VDD}]]]
+# head source reference, filter and enable: one row, drawn once (left then right of the spine)
+lappend ROWS [list - [list \
+    [cap $HS_C1 {GO VDD}] [res rsil {*}$HS_R2 {GR GO}] \
+    [pmos $HS_M1_W $HS_L 1 {SR GR VDD VDD}] [pmos $HS_M2_W $HS_L 1 {GR CB SR VDD}] \
+    [res rppd {*}$HS_R1 {GR CB}] [nmos $HS_M9_W $LMIN 1 {CB ENd IREF VSS}] \
+    [pmos $HS_M7_W $HS_L 1 {SD GO VDD VDD}] [pmos $HS_M8_W $HS_L 1 {IDET CB SD VDD}]] [list \
+    [pmos $HS_SW_P $LMIN 1 {GO ENd VDD VDD}] [pmos $HS_SW_P $LMIN 1 {ENB EN VDD VDD}] \
+    [nmos $HS_SW_N $LMIN 1 {ENB EN VSS VSS}] [pmos $HS_SW_P $LMIN 1 {ENd ENB VDD VDD}] \
+    [nmos $HS_SW_N $LMIN 1 {ENd ENB VSS VSS}] [nmos $HS_SW_N $LMIN 1 {KK ENB VSS VSS}] \
+    [pmos $HS_KICK_W $LMIN 1 {KD ENB CB VDD}] [pmos $HS_KICK_W $LMIN 1 {KK KK KD VDD}] \
+    [cap $HS_C2 {KK VSS}]]]
+
+set PORTS {VDD VSS IREF EN B0 B1 B2 VTUNE IP IN QP QN IDET}
+
+# ---- nets: channels and trunks ---------------------------------------------------------------------
+# row r (0 = top) has channel r.dn below and r.up above; a net in two channels, or a port, has a
+# Metal4 trunk in the spine; paired I/Q nets sit at mirrored places, shared ones in the middle
+proc other {c} { return [expr {$c eq "I" ? "Q" : "I"}] }
+proc dirs {kind} {
+    if {[string match *mos $kind]} { return {up dn up up} }
+    if {$kind eq "cap_cmim"} { return {up up} }
+    return {up dn}
+}
+# sides of a row: {{L core devs} {R core devs}}
+proc sides {row} {
+    lassign $row core left right
+    if {$core eq "-"} { return [list [list L I $left] [list R I $right]] }
+    return [list [list L $core $left] [list R [other $core] $left]]
+}
+set CHAN [dict create]
+set r 0
+foreach row $ROWS {
+    foreach s [sides $row] {
+        lassign $s side c devs
+        foreach d $devs {
+            foreach n [lindex $d 2] dir [dirs [lindex $d 0]] {
+                set N [net $c $n]
+                if {![dict exists $CHAN $N] || [lsearch [dict get $CHAN $N] $r.$dir] < 0} { dict lappend CHAN $N $r.$dir }
+            }
+        }
+    }
+    incr r
+}
+set SHARED {}; set PAIRS {}
+foreach N [lsort [dict keys $CHAN]] {
+    if {[llength [dict get $CHAN $N]] < 2 && [lsearch $PORTS $N] < 0} continue
+    if {[regexp {^(.*)Q(.*)$} $N]} continue
+    set M ""
+    foreach {a b} {HEAD_I HEAD_Q SI SQ IP QP IN QN} { if {$N eq $a} { set M $b } }
+    if {[regexp {^X([CB])I_(.*)$} $N -> k rest]} { set M X${k}Q_$rest }
+    if {$M ne ""} { lappend PAIRS [list $N $M] } else { lappend SHARED $N }
+}
+proc wide {n} { global WIDE_NETS; return [expr {[lsearch $WIDE_NETS $n] >= 0}] }
+proc tw {n} { global TRUNK_W TRUNK_TANK; return [expr {[wide $n] ? $TRUNK_TANK : $TRUNK_W}] }
+set TX [dict create]
+# shared nets from the middle out, alternately right and left
+set xr 0.0; set xl 0.0; set k 0
+foreach N $SHARED {
+    set w [tw $N]
+    if {$k == 0} { dict set TX $N 0.0; set xr [expr {$w/2}]; set xl [expr {-$w/2}] } elseif {$k % 2} {
+        dict set TX $N [expr {$xr + $TRUNK_GAP + $w/2}]; set xr [expr {$xr + $TRUNK_GAP + $w}]
+    } else {
+        dict set TX $N [expr {$xl - $TRUNK_GAP - $w/2}]; set xl [expr {$xl - $TRUNK_GAP - $w}]
+    }
+    incr k
+}
+set xo [expr {max($xr, -$xl)}]
+foreach p $PAIRS {
+    lassign $p a b
+    set w [expr {max([tw $a], [tw $b])}]
+    dict set TX $a [expr {-($xo + $TRUNK_GAP + $w/2)}]
+    dict set TX $b [expr {$xo + $TRUNK_GAP + $w/2}]
+    set xo [expr {$xo + $TRUNK_GAP + $w}]
+}
+set SPINE [expr {$xo + $DEV_GAP}]
+
+# ---- rows, bottom up --------------------------------------------------------------------------------
+proc tpitch {n} { global TRK_W TRK_TANK; return [expr {[wide $n] ? $TRK_TANK : $TRK_W}] }
+set TRACKS {}   ;# {net x1 x2 y w}
+set PIN {}      ;# {net x y ytrack}
+# tracks of a channel: one a net, packed left edge first into shared slots; returns the height
+proc route {pins base dir draw} {
+    global TX TRACKS PIN MX_E
+    set iv {}
+    foreach n [lsort -unique [lmap p $pins { lindex $p 0 }]] {
+        set xs [lmap p $pins { if {[lindex $p 0] eq $n} { lindex $p 1 } else continue }]
+        if {[dict exists $TX $n]} { lappend xs [dict get $TX $n] }
+        lappend iv [list $n [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+    }
+    set slots {}   ;# {width end {nets}}
+    foreach v [lsort -real -index 1 $iv] {
+        lassign $v n x1 x2
+        set k 0; set done 0
+        foreach s $slots {
+            lassign $s w e ns
+            if {$x1 > $e + 1.0} { lset slots $k [list [expr {max($w,[tpitch $n])}] [expr {max($e,$x2)}] [concat $ns [list $v]]]; set done 1; break }
+            incr k
+        }
+        if {!$done} { lappend slots [list [tpitch $n] $x2 [list $v]] }
+    }
+    set y $base; set sg [expr {$dir eq "up" ? 1 : -1}]
+    foreach s $slots {
+        lassign $s w e ns
+        set yc [expr {$y + $sg*$w/2}]
+        if {$draw} {
+            foreach v $ns {
+                lassign $v n x1 x2
+                lappend TRACKS [list $n $x1 $x2 $yc [tpitch $n]]
+                foreach p $pins { if {[lindex $p 0] eq $n} { lappend PIN [list $n [lindex $p 1] [lindex $p 2] $yc] } }
+            }
+        }
+        set y [expr {$y + $sg*($w + $MX_E + 0.1)}]
+    }
+    return [expr {abs($y - $base)}]
+}
+set ycur 0.0
+set nrow [llength $ROWS]
+for {set r [expr {$nrow - 1}]} {$r >= 0} {incr r -1} {
+    set row [lindex $ROWS $r]
+    # placed first well above, then moved down onto its channel
+    set yp [expr {$ycur + 400.0}]
+    set pins_up {}; set pins_dn {}; set ytop $yp; set insts {}
+    set DEFER 1; set DEFERRED {}
+    foreach s [sides $row] {
+        lassign $s side c devs
+        set xe [expr {$side eq "L" ? -$SPINE : $SPINE}]
+        foreach d [lreverse $devs] {
+            lassign $d kind params nets
+            if {$side eq "L"} {
+                lassign [place $kind $params $xe $yp 0 R] geo t x2 y2
+                set xe [expr {[lindex $t 0] - $DEV_GAP}]
+            } else {
+                lassign [place $kind $params $xe $yp 1 L] geo t x2 y2
+                set xe [expr {$x2 + $DEV_GAP}]
+            }
+            lappend insts [list d$NDEV [lindex $t 0]]
+            set ytop [expr {max($ytop, $y2)}]
+            foreach p [pins $kind $geo $t [lmap n $nets { net $c $n }]] {
+                lassign $p n x y dir
+                if {$dir eq "up"} { lappend pins_up [list $n $x $y] } else { lappend pins_dn [list $n $x $y] }
+            }
+        }
+    }
+    set DEFER 0
+    foreach q $DEFERRED { set ytop [expr {max($ytop, [lindex $q 4])}] }
+    set hd [route $pins_dn 0 dn 0]
+    set y0 [expr {$ycur + $CH_GAP + $hd + $CH_GAP}]
+    set dy [expr {$yp - $y0}]
+    foreach i $insts { select cell [lindex $i 0]; move to [g [lindex $i 1]] [g $y0] }
+    select clear
+    foreach q $DEFERRED { lassign $q l x1 y1 x2 y2; rect $l $x1 [expr {$y1-$dy}] $x2 [expr {$y2-$dy}] }
+    set pins_dn [lmap p $pins_dn { lreplace $p 2 2 [expr {[lindex $p 2] - $dy}] }]
+    set pins_up [lmap p $pins_up { lreplace $p 2 2 [expr {[lindex $p 2] - $dy}] }]
+    set ytop [expr {$ytop - $dy}]
+    route $pins_dn [expr {$y0 - $CH_GAP}] dn 1
+    set hu [route $pins_up [expr {$ytop + $CH_GAP}] up 1]
+    set ycur [expr {$ytop + $CH_GAP + $hu}]
+}
+select clear
+
+# ---- draw tracks, stubs and trunks ------------------------------------------------------------------
+set TY [dict create]
+foreach t $TRACKS {
+    lassign $t n x1 x2 y w
+    rect metal3 [expr {$x1 - 0.3}] [expr {$y - $w/2}] [expr {$x2 + 0.3}] [expr {$y + $w/2}]
+    if {[dict exists $TX $n]} {
+        set x [dict get $TX $n]; set tw [tw $n]
+        sq via3 $x $y [expr {min($tw, $w) - 0.1}]
+        dict lappend TY $n $y
+    }
+}
+foreach p $PIN {
+    lassign $p n x y yt
+    set e [expr {$yt > $y ? 0.15 : -0.15}]
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$yt + $e}]
+    rect metal2 [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
+    sq via2 $x $yt $V_BOX
+}
+set YTOP [expr {$ycur + 2.0}]
+set TANK {IN IP QP QN}
+set YST [dict create]
+set k 0
+foreach n $TANK { dict set YST $n [expr {$YTOP + 1.5 + $k * 2.0}]; incr k }
+set YPIN [expr {$YTOP + 12.0}]
+dict for {n ys} $TY {
+    set x [dict get $TX $n]; set w [tw $n]
+    set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
+    if {[lsearch $PORTS $n] >= 0} { set y2 $YTOP }
+    if {[dict exists $YST $n]} { set y2 [dict get $YST $n] }
+    rect metal4 [expr {$x - $w/2}] [expr {$y1 - $w/2}] [expr {$x + $w/2}] [expr {$y2 + $w/2}]
+}
+
+# ---- ports: every port labelled on its trunk's top; tank nodes up to TopMetal2 pins on the edge ------
+# tank trunk, Metal5 strap at its own height, TopVia1 and TopVia2 to a TopMetal2 pin
+proc pinx {n} { global TANK PIN_TM2 TM2_BR; return [expr {([lsearch $TANK $n] - 1.5) * ($PIN_TM2 + $TM2_BR + 1.0)}] }
+foreach n $TANK {
+    set x [dict get $TX $n]; set px [pinx $n]; set yst [dict get $YST $n]
+    stack $x $yst 4 5
+    rect metal5 [expr {min($x,$px) - 0.5}] [expr {$yst - 0.5}] [expr {max($x,$px) + 0.5}] [expr {$yst + 0.5}]
+    stack $px $yst 5 7
+    rect metal7 [expr {$px - $PIN_TM2/2}] [expr {$yst - 1.5}] [expr {$px + $PIN_TM2/2}] [expr {$YPIN + 3.0}]
+}
+set i 1
+foreach n $PORTS {
+    set x [dict get $TX $n]
+    if {[lsearch $TANK $n] >= 0} {
+        set px [pinx $n]
+        box values [g [expr {$px - 1.0}]] [g [expr {$YPIN + 1.0}]] [g [expr {$px + 1.0}]] [g [expr {$YPIN + 3.0}]]
+        label $n c metal7
+    } else {
+        set w [tw $n]
+        box values [g [expr {$x - $w/2}]] [g [expr {$YTOP - 0.6}]] [g [expr {$x + $w/2}]] [g [expr {$YTOP}]]
+        label $n c metal4
+    }
+    port make $i
+    incr i
+}
+
+# ---- write ------------------------------------------------------------------------------------------
+select top cell
+puts "qvco_core: bbox [box values]"
+save $TOP
+gds write $TOP
+quit -noprompt
