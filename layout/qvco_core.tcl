@@ -22,6 +22,7 @@ set BANK_NF     {5 10 20}        ;# capbank XS switch fingers, 2u/0.13u each
 set BANK_SW_W   2.0
 set BANK_RW     0.5     ;# capbank XRA/XRB rhigh
 set BANK_RL     17.0
+set BANK_RN     2       ;# drawn as two pieces in series
 set BANK_INV_W  0.5     ;# capbank XIP/XIN inverter, l 0.13
 set BANK_CF     16.8    ;# capbank XCF fixed cap_cmim, four a bank
 set HS_M3_W     8.0     ;# headsrc XM3/XM5 280u/0.2u ng=35
@@ -36,6 +37,7 @@ set HS_M8_W     2.4     ;# headsrc XM8
 set HS_M9_W     4.0     ;# headsrc XM9 nmos enable, l 0.13
 set HS_R1       {0.5 4.0}   ;# headsrc XR1 rppd w l
 set HS_R2       {0.5 36.0}  ;# headsrc XR2 rsil w l (gate filter)
+set HS_R2N      2           ;# drawn as two pieces in series
 set HS_C1       16.0    ;# headsrc XC1 cap_cmim (gate filter)
 set HS_C2       30.0    ;# headsrc XC2 cap_cmim (kick)
 set HS_SW_P     1.0     ;# headsrc XM10 XM11 XM13, l 0.13
@@ -53,6 +55,8 @@ set TM2_BR      5.0     ;# TM2.bR: TopMetal2 space beside lines wider than 5 um
 set V_BOX       0.2     ;# Via1..Via4 cut 0.19 with 5 nm border
 set V5_BOX      0.9     ;# TopVia1
 set V6_BOX      2.0     ;# TopVia2
+set RING_Y      0.9     ;# gate end to guard ring: pSD.i, pSD.j (0.3 um of select beyond the gate), room for the gate via
+set VIA_SD      90      ;# % of a source or drain strip under Via1: M2.b to the gate bar
 
 # ---- floorplan ------------------------------------------------------------------------------------
 set DEV_GAP     2.0     ;# between devices in a row (wells of different nets)
@@ -151,6 +155,7 @@ proc tx {t px py} {
 
 # pins of a placed device: list of {net x y dir}, dir up or dn, on Metal2
 proc pins {kind geo t nets} {
+    global V_BOX
     set m2 [layers $geo {metal2 via1}]
     set out {}
     if {[string match *mos $kind]} {
@@ -164,11 +169,23 @@ proc pins {kind geo t nets} {
             lappend out [list [expr {$i % 2 ? $S : $D}] {*}[tx $t $xc $top] up]
             incr i
         }
+        # gate: down from the Via1 pad of the gate contact nearest the middle
         set pcx [bbox [layers $geo polycont]]
-        set gx [expr {([lindex $pcx 0] + [lindex $pcx 2]) / 2.0}]
+        set mid [expr {([lindex $pcx 0] + [lindex $pcx 2]) / 2.0}]
+        set gx 1e9
+        foreach r [layers $geo polycont] {
+            set xc [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
+            if {abs($xc - $mid) < abs($gx - $mid)} { set gx $xc }
+        }
+        # Metal1 of that contact, a Metal1 tab down and a Via1 below it (the kit's gate via sits too close
+        # to the drain vias of a narrow device)
         set bot 1e9
-        foreach r $m2 { lassign $r a b c d; if {$d < $dy1 && $a <= $gx && $c >= $gx} { set bot [expr {min($bot,$b)}] } }
-        lappend out [list $G {*}[tx $t $gx $bot] dn]
+        foreach r [layers $geo {metal1 polycont}] { lassign $r a b c d; if {$d < $dy1 && $a <= $gx && $c >= $gx} { set bot [expr {min($bot,$b)}] } }
+        lassign [tx $t $gx $bot] X Y
+        rect metal1 [expr {$X - 0.15}] [expr {$Y + 0.05}] [expr {$X + 0.15}] [expr {$Y - 0.4}]
+        rect metal2 [expr {$X - 0.1}] [expr {$Y - 0.1}] [expr {$X + 0.1}] [expr {$Y - 0.4}]
+        sq via1 $X [expr {$Y - 0.25}] $V_BOX
+        lappend out [list $G $X [expr {$Y - 0.4}] dn]
         set xs [expr {[lindex $sd 0] - 0.15}]
         set ring {}
         foreach r $m2 { if {[lindex $r 2] < $xs} { lappend ring $r } }
@@ -216,24 +233,38 @@ proc net {core n} {
     set map(Q) {HEAD HEAD_Q TP QP TN QN CP IN CN IP SX SQ}
     if {[dict exists $map($core) $n]} { return [dict get $map($core) $n] }
     if {[regexp {^(WP|WN|XP|XN)$} $n]} { return XC${core}_$n }
-    if {[regexp {^(A|K|D)[0-9]$} $n]} { return XB${core}_$n }
+    if {[regexp {^(A|K|D)[0-9]} $n]} { return XB${core}_$n }
     return $n
 }
-proc pmos {w l nf nets} { return [list sg13_lv_pmos [list w $w l $l nf $nf guard 1 conn_gates 1 topc 0 botc 1 viagate 100 viagl 100] $nets] }
-proc nmos {w l nf nets} { return [list sg13_lv_nmos [list w $w l $l nf $nf guard 1 conn_gates 1 topc 0 botc 1 viagate 100 viagl 100] $nets] }
-proc cap  {s nets}       { return [list cap_cmim [list w $s l $s] $nets] }
-proc res  {kind w l nets} { return [list $kind [list w $w l $l bar 0] $nets] }
+# guard ring (well or substrate tie) with a Via1 column on its left; gates joined at the bottom
+proc mosp {w l nf} { global RING_Y VIA_SD; return [list w $w l $l nf $nf guard 1 conn_gates 1 topc 0 botc 1 viagate 0 viagl 100 \
+    viasrc $VIA_SD viadrn $VIA_SD set_y_to_guard $RING_Y] }
+proc pmos {w l nf nets} { return [list sg13_lv_pmos [mosp $w $l $nf] $nets] }
+proc nmos {w l nf nets} { return [list sg13_lv_nmos [mosp $w $l $nf] $nets] }
+proc cap  {s nets {o ""}} { return [list cap_cmim [list w $s l $s] $nets $o] }
+proc res  {kind w l nets} { return [list $kind [list w $w l $l bar 0 guard 0] $nets] }
+# a resistor as n equal pieces in series (LVS merges them), to keep a row low
+proc ress {kind w l n nets} {
+    lassign $nets a b
+    set out {}
+    for {set k 1} {$k <= $n} {incr k} {
+        set p [expr {$k == 1 ? $a : "${a}s[expr {$k-1}]"}]
+        set q [expr {$k == $n ? $b : "${a}s$k"}]
+        lappend out [res $kind $w [expr {$l / $n}] [list $p $q]]
+    }
+    return $out
+}
 
 # bank bit b of a core: caps, switch, bias resistors, inverter
 proc bankbit {b} {
-    global BANK_C BANK_NF BANK_SW_W BANK_RW BANK_RL BANK_INV_W LMIN
+    global BANK_C BANK_NF BANK_SW_W BANK_RW BANK_RL BANK_RN BANK_INV_W LMIN
     set c [lindex $BANK_C $b]
     return [list \
         [cap $c [list TP A$b]] \
         [nmos $BANK_SW_W $LMIN [lindex $BANK_NF $b] [list A$b B$b K$b VSS]] \
         [cap $c [list K$b TN]] \
-        [res rhigh $BANK_RW $BANK_RL [list A$b D$b]] \
-        [res rhigh $BANK_RW $BANK_RL [list K$b D$b]] \
+        {*}[ress rhigh $BANK_RW $BANK_RL $BANK_RN [list A$b D$b]] \
+        {*}[ress rhigh $BANK_RW $BANK_RL $BANK_RN [list K$b D$b]] \
         [pmos $BANK_INV_W $LMIN 1 [list D$b B$b HEAD VDD]] \
         [nmos $BANK_INV_W $LMIN 1 [list D$b B$b VSS VSS]] ]
 }
@@ -241,20 +272,19 @@ proc bankbit {b} {
 # rows, top to bottom: {left-core devices} drawn left of the spine, mirrored right for the other core
 # (I Q / Q I: a row whose left is I is followed by one whose left is Q)
 set ROWS {}
+# pair devices with their coupling cap, series rppd and well bias; the varactor of the same tank node
 lappend ROWS [list I [list [cap $CC_W {CP XP}] [res rppd $RS_W $RS_L {XP WP}] [res rhigh $RB_W $RB_L {HEAD WP}] \
-                          [pmos $PAIR_W $PAIR_L $PAIR_NF {TP TN HEAD WP}]]]
+                          [pmos $PAIR_W $PAIR_L $PAIR_NF {TP TN HEAD WP}] [pmos $VAR_W $VAR_L $VAR_NF {VTUNE TP VTUNE VTUNE}]]]
 lappend ROWS [list Q [list [cap $CC_W {CN XN}] [res rppd $RS_W $RS_L {XN WN}] [res rhigh $RB_W $RB_L {HEAD WN}] \
-                          [pmos $PAIR_W $PAIR_L $PAIR_NF {TN TP HEAD WN}]]]
-lappend ROWS [list I [list [pmos $VAR_W $VAR_L $VAR_NF {VTUNE TP VTUNE VTUNE}]]]
-lappend ROWS [list Q [list [pmos $VAR_W $VAR_L $VAR_NF {VTUNE TN VTUNE VTUNE}]]]
+                          [pmos $PAIR_W $PAIR_L $PAIR_NF {TN TP HEAD WN}] [pmos $VAR_W $VAR_L $VAR_NF {VTUNE TN VTUNE VTUNE}]]]
 lappend ROWS [list I [concat [bankbit 0] [bankbit 1]]]
 lappend ROWS [list Q [bankbit 2]]
-lappend ROWS [list I [list [cap $BANK_CF {TP VSS}] [cap $BANK_CF {TN VSS}]]]
-lappend ROWS [list Q [list [cap $BANK_CF {TP VSS}] [cap $BANK_CF {TN VSS}]]]
+# fixed caps: I Q | Q I along the row (a fifth element o: the other core's)
+lappend ROWS [list I [list [cap $BANK_CF {TP VSS}] [cap $BANK_CF {TN VSS}] [cap $BANK_CF {TP VSS} o] [cap $BANK_CF {TN VSS} o]]]
 lappend ROWS [list I [list [pmos $HS_M3_W $HS_L $HS_M3_NF {SX GO VDD VDD}] [pmos $HS_M4_W $HS_L $HS_M4_NF {HEAD CB SX VDD}]]]
 # head source reference, filter and enable: one row, drawn once (left then right of the spine)
 lappend ROWS [list - [list \
-    [cap $HS_C1 {GO VDD}] [res rsil {*}$HS_R2 {GR GO}] \
+    [cap $HS_C1 {GO VDD}] {*}[ress rsil {*}$HS_R2 $HS_R2N {GR GO}] \
     [pmos $HS_M1_W $HS_L 1 {SR GR VDD VDD}] [pmos $HS_M2_W $HS_L 1 {GR CB SR VDD}] \
     [res rppd {*}$HS_R1 {GR CB}] [nmos $HS_M9_W $LMIN 1 {CB ENd IREF VSS}] \
     [pmos $HS_M7_W $HS_L 1 {SD GO VDD VDD}] [pmos $HS_M8_W $HS_L 1 {IDET CB SD VDD}]] [list \
@@ -287,8 +317,9 @@ foreach row $ROWS {
     foreach s [sides $row] {
         lassign $s side c devs
         foreach d $devs {
+            set cc [expr {[lindex $d 3] eq "o" ? [other $c] : $c}]
             foreach n [lindex $d 2] dir [dirs [lindex $d 0]] {
-                set N [net $c $n]
+                set N [net $cc $n]
                 if {![dict exists $CHAN $N] || [lsearch [dict get $CHAN $N] $r.$dir] < 0} { dict lappend CHAN $N $r.$dir }
             }
         }
@@ -379,7 +410,8 @@ for {set r [expr {$nrow - 1}]} {$r >= 0} {incr r -1} {
         lassign $s side c devs
         set xe [expr {$side eq "L" ? -$SPINE : $SPINE}]
         foreach d [lreverse $devs] {
-            lassign $d kind params nets
+            lassign $d kind params nets o
+            set cc [expr {$o eq "o" ? [other $c] : $c}]
             if {$side eq "L"} {
                 lassign [place $kind $params $xe $yp 0 R] geo t x2 y2
                 set xe [expr {[lindex $t 0] - $DEV_GAP}]
@@ -389,7 +421,7 @@ for {set r [expr {$nrow - 1}]} {$r >= 0} {incr r -1} {
             }
             lappend insts [list d$NDEV [lindex $t 0]]
             set ytop [expr {max($ytop, $y2)}]
-            foreach p [pins $kind $geo $t [lmap n $nets { net $c $n }]] {
+            foreach p [pins $kind $geo $t [lmap n $nets { net $cc $n }]] {
                 lassign $p n x y dir
                 if {$dir eq "up"} { lappend pins_up [list $n $x $y] } else { lappend pins_dn [list $n $x $y] }
             }
