@@ -40,6 +40,7 @@ set HS_R2       {0.5 36.0}  ;# headsrc XR2 rsil w l (gate filter)
 set HS_R2N      2           ;# drawn as two pieces in series
 set HS_C1       16.0    ;# headsrc XC1 cap_cmim (gate filter)
 set HS_C2       30.0    ;# headsrc XC2 cap_cmim (kick)
+set HS_C2N      2       ;# drawn as two parallel plates, HS_C2 by HS_C2/2, one each side
 set HS_SW_P     1.0     ;# headsrc XM10 XM11 XM13, l 0.13
 set HS_SW_N     0.5     ;# headsrc XM12 XM14 XM15, l 0.13
 set HS_KICK_W   4.0     ;# headsrc XM16 XM17, l 0.13
@@ -59,14 +60,15 @@ set RING_Y      0.9     ;# gate end to guard ring: pSD.i, pSD.j (0.3 um of selec
 set VIA_SD      90      ;# % of a source or drain strip under Via1: M2.b to the gate bar
 
 # ---- floorplan ------------------------------------------------------------------------------------
-set DEV_GAP     2.0     ;# between devices in a row (wells of different nets)
+set DEV_GAP     2.0     ;# beside a pmos (n-wells of different nets, NW.b)
+set DEV_GAP_S   1.0     ;# between caps, resistors and nmos (M5 plates: MX_F)
 set TRK_W       0.38    ;# Metal3 track, narrow line
 set TRK_PITCH   [expr {0.38 + $MX_E + 0.08}]
 set TRK_TANK    1.0     ;# tank and head tracks, wide line
 set TRUNK_W     0.38    ;# Metal4 trunk in the spine
 set TRUNK_TANK  1.0
-set TRUNK_GAP   [expr {$MX_E + 0.16}]
-set CH_GAP      1.0     ;# row edge to first track
+set TRUNK_GAP   [expr {$MX_E + 0.06}]
+set CH_GAP      0.3     ;# row edge to first track
 set PAD_V       0.4     ;# metal pad around a Via1..Via4
 set CAP_TAB     1.2     ;# cap plate edge to its bottom-plate pin
 set TM_W        2.0     ;# TopMetal1 tab of a cap's top plate
@@ -128,7 +130,7 @@ proc layers {geo names} { set rs {}; foreach n $names { if {[dict exists $geo $n
 set NDEV 0
 set GEO [dict create]
 # place device: returns {x1 y1 x2 y2} and records its pins {net x y dir}
-proc place {kind params x y flip anchor} {
+proc place {kind params x y flip anchor {flipy 0}} {
     global NDEV GEO
     set inst d[incr NDEV]
     select clear
@@ -141,16 +143,18 @@ proc place {kind params x y flip anchor} {
     lassign [bbox $all] cx1 cy1 cx2 cy2
     select cell $inst
     if {$flip} { sideways }
+    if {$flipy} { upsidedown }
     if {$anchor eq "R"} { set x [expr {$x - ($cx2 - $cx1)}] }
     set x [g $x]; set y [g $y]
     move to $x $y
-    set tx [list $x $y $cx1 $cx2 $cy1 $flip]
+    set tx [list $x $y $cx1 $cx2 $cy1 $flip $cy2 $flipy]
     return [list $geo $tx [expr {$x + $cx2 - $cx1}] [expr {$y + $cy2 - $cy1}]]
 }
 proc tx {t px py} {
-    lassign $t x y cx1 cx2 cy1 flip
+    lassign $t x y cx1 cx2 cy1 flip cy2 flipy
     if {$flip} { set X [expr {$x + $cx2 - $px}] } else { set X [expr {$x + $px - $cx1}] }
-    return [list [g $X] [g [expr {$y + $py - $cy1}]]]
+    if {$flipy} { set Y [expr {$y + $cy2 - $py}] } else { set Y [expr {$y + $py - $cy1}] }
+    return [list [g $X] [g $Y]]
 }
 
 # pins of a placed device: list of {net x y dir}, dir up or dn, on Metal2
@@ -219,8 +223,10 @@ proc pins {kind geo t nets} {
         set x [expr {([lindex $hi 0] + [lindex $hi 2]) / 2.0}]
         set top -1e9; set bot 1e9
         foreach r $m2 { lassign $r a b c d; set top [expr {max($top,$d)}]; set bot [expr {min($bot,$b)}] }
-        lappend out [list $R1 {*}[tx $t $x $top] up]
-        lappend out [list $R2 {*}[tx $t $x $bot] dn]
+        lassign [tx $t $x $top] X1 Y1
+        lassign [tx $t $x $bot] X2 Y2
+        lappend out [list $R1 $X1 $Y1 [expr {$Y1 > $Y2 ? "up" : "dn"}]]
+        lappend out [list $R2 $X2 $Y2 [expr {$Y1 > $Y2 ? "dn" : "up"}]]
     }
     return $out
 }
@@ -250,7 +256,7 @@ proc ress {kind w l n nets} {
     for {set k 1} {$k <= $n} {incr k} {
         set p [expr {$k == 1 ? $a : "${a}s[expr {$k-1}]"}]
         set q [expr {$k == $n ? $b : "${a}s$k"}]
-        lappend out [res $kind $w [expr {$l / $n}] [list $p $q]]
+        lappend out [concat [res $kind $w [expr {$l / $n}] [list $p $q]] [expr {$k % 2 ? "" : "f"}]]
     }
     return $out
 }
@@ -283,7 +289,7 @@ lappend ROWS [list Q [bankbit 2]]
 lappend ROWS [list I [list [cap $BANK_CF {TP VSS}] [cap $BANK_CF {TN VSS}] [cap $BANK_CF {TP VSS} o] [cap $BANK_CF {TN VSS} o]]]
 lappend ROWS [list I [list [pmos $HS_M3_W $HS_L $HS_M3_NF {SX GO VDD VDD}] [pmos $HS_M4_W $HS_L $HS_M4_NF {HEAD CB SX VDD}]]]
 # head source reference, filter and enable: one row, drawn once (left then right of the spine)
-lappend ROWS [list - [list \
+lappend ROWS [list - [list [list cap_cmim [list w $HS_C2 l [expr {$HS_C2 / $HS_C2N}]] {KK VSS} ""] \
     [cap $HS_C1 {GO VDD}] {*}[ress rsil {*}$HS_R2 $HS_R2N {GR GO}] \
     [pmos $HS_M1_W $HS_L 1 {SR GR VDD VDD}] [pmos $HS_M2_W $HS_L 1 {GR CB SR VDD}] \
     [res rppd {*}$HS_R1 {GR CB}] [nmos $HS_M9_W $LMIN 1 {CB ENd IREF VSS}] \
@@ -292,7 +298,7 @@ lappend ROWS [list - [list \
     [nmos $HS_SW_N $LMIN 1 {ENB EN VSS VSS}] [pmos $HS_SW_P $LMIN 1 {ENd ENB VDD VDD}] \
     [nmos $HS_SW_N $LMIN 1 {ENd ENB VSS VSS}] [nmos $HS_SW_N $LMIN 1 {KK ENB VSS VSS}] \
     [pmos $HS_KICK_W $LMIN 1 {KD ENB CB VDD}] [pmos $HS_KICK_W $LMIN 1 {KK KK KD VDD}] \
-    [cap $HS_C2 {KK VSS}]]]
+    [list cap_cmim [list w $HS_C2 l [expr {$HS_C2 / $HS_C2N}]] {KK VSS} ""]]]
 
 set PORTS {VDD VSS IREF EN B0 B1 B2 VTUNE IP IN QP QN IDET}
 
@@ -300,9 +306,10 @@ set PORTS {VDD VSS IREF EN B0 B1 B2 VTUNE IP IN QP QN IDET}
 # row r (0 = top) has channel r.dn below and r.up above; a net in two channels, or a port, has a
 # Metal4 trunk in the spine; paired I/Q nets sit at mirrored places, shared ones in the middle
 proc other {c} { return [expr {$c eq "I" ? "Q" : "I"}] }
-proc dirs {kind} {
+proc dirs {kind o} {
     if {[string match *mos $kind]} { return {up dn up up} }
     if {$kind eq "cap_cmim"} { return {up up} }
+    if {[string match *f* $o]} { return {dn up} }
     return {up dn}
 }
 # sides of a row: {{L core devs} {R core devs}}
@@ -317,8 +324,8 @@ foreach row $ROWS {
     foreach s [sides $row] {
         lassign $s side c devs
         foreach d $devs {
-            set cc [expr {[lindex $d 3] eq "o" ? [other $c] : $c}]
-            foreach n [lindex $d 2] dir [dirs [lindex $d 0]] {
+            set cc [expr {[string match *o* [lindex $d 3]] ? [other $c] : $c}]
+            foreach n [lindex $d 2] dir [dirs [lindex $d 0] [lindex $d 3]] {
                 set N [net $cc $n]
                 if {![dict exists $CHAN $N] || [lsearch [dict get $CHAN $N] $r.$dir] < 0} { dict lappend CHAN $N $r.$dir }
             }
@@ -357,7 +364,8 @@ foreach p $PAIRS {
     dict set TX $b [expr {$xo + $TRUNK_GAP + $w/2}]
     set xo [expr {$xo + $TRUNK_GAP + $w}]
 }
-set SPINE [expr {$xo + $DEV_GAP}]
+set SPINE $xo
+puts "qvco_core: [llength $SHARED] shared and [llength $PAIRS] paired trunks, spine half-width $SPINE"
 
 # ---- rows, bottom up --------------------------------------------------------------------------------
 proc tpitch {n} { global TRK_W TRK_TANK; return [expr {[wide $n] ? $TRK_TANK : $TRK_W}] }
@@ -409,15 +417,19 @@ for {set r [expr {$nrow - 1}]} {$r >= 0} {incr r -1} {
     foreach s [sides $row] {
         lassign $s side c devs
         set xe [expr {$side eq "L" ? -$SPINE : $SPINE}]
+        set prev sg13_lv_pmos
         foreach d [lreverse $devs] {
             lassign $d kind params nets o
-            set cc [expr {$o eq "o" ? [other $c] : $c}]
+            set cc [expr {[string match *o* $o] ? [other $c] : $c}]
+            set fy [string match *f* $o]
+            set gap [expr {$kind eq "sg13_lv_pmos" || $prev eq "sg13_lv_pmos" ? $DEV_GAP : $DEV_GAP_S}]
+            set prev $kind
             if {$side eq "L"} {
-                lassign [place $kind $params $xe $yp 0 R] geo t x2 y2
-                set xe [expr {[lindex $t 0] - $DEV_GAP}]
+                lassign [place $kind $params [expr {$xe - $gap}] $yp 0 R $fy] geo t x2 y2
+                set xe [lindex $t 0]
             } else {
-                lassign [place $kind $params $xe $yp 1 L] geo t x2 y2
-                set xe [expr {$x2 + $DEV_GAP}]
+                lassign [place $kind $params [expr {$xe + $gap}] $yp 1 L $fy] geo t x2 y2
+                set xe $x2
             }
             lappend insts [list d$NDEV [lindex $t 0]]
             set ytop [expr {max($ytop, $y2)}]
@@ -467,7 +479,7 @@ set TANK {IN IP QP QN}
 set YST [dict create]
 set k 0
 foreach n $TANK { dict set YST $n [expr {$YTOP + 1.5 + $k * 2.0}]; incr k }
-set YPIN [expr {$YTOP + 12.0}]
+set YPIN [expr {$YTOP + 7.0}]
 dict for {n ys} $TY {
     set x [dict get $TX $n]; set w [tw $n]
     set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
