@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl build main test pytest signoff pending clean layout
+.PHONY: all netlists rtl build main test pytest signoff pending clean layout layout-png
 
 all: main
 
@@ -34,10 +34,13 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN    := xcore varactor capbank headsrc
 layout: build/layout/qvco_core.gds build/layout/qvco_core.spice
 build/layout/qvco_core.gds: layout/qvco_core.tcl layout/fixgds.py
-	@rm -rf $(@D) && mkdir -p $(@D)
+	@mkdir -p $(@D) && rm -f $(@D)/*.mag $(@D)/*.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/qvco_core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -q '^qvco_core: bbox' $(@D)/magic.log || { tail -20 $(@D)/magic.log; exit 1; }
 	klayout -zz -rd gds=$@ -r layout/fixgds.py
+# doc/qvco_core_layout.png, committed: a picture of the drawn core
+layout-png: build/layout/qvco_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/qvco_core_layout.png -rd px=700 -r layout/snap.py
 build/layout/qvco_core.spice: spice/qvco_core.spice $(DRAWN:%=build/xschem/%.spice) | build/layout/qvco_core.gds
 	{ cat spice/qvco_core.spice; for c in $(DRAWN); do \
 	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/ cparasitic /d' build/xschem/$$c.spice; done; } > $@

@@ -1,7 +1,8 @@
 core: qvco_core alone with its two ind_q10 and stand-in tank loads; start and steady I tank swing
-* Rows core_oscillates (vi_pp) and core_frequency (f_mhz) of signoff/qvco_core.toml; on the extracted
-* core in `signoff run`, on the schematic with --schematic. Band code 4, Vtune 0.6 V, EN at 1 ns.
-* Prints vq_pp for review (the Q tank's swing).
+* Row core_oscillates (vi_pp) of signoff/qvco_core.toml, f_mhz printed for review; on the extracted
+* core in `signoff run`, on the schematic with --schematic. Band code 4, Vtune 0.6 V, EN high from the
+* operating point (the head source's own start-up is the wake row's, in the whole macro).
+* Prints for review vq_pp (the Q tank's swing), i_dd_ma (supply current, 40 to 50 ns) and vi_10ns.
 .param vtune=0.6
 vdd_src  vdd  0 {vdd}
 vref_src vddr 0 {vdd}
@@ -13,8 +14,8 @@ xmr1 iref nref 0 0 sg13_lv_nmos w=16u l=4u ng=2 m=1
 vtune_src vts 0 {vtune}
 rlf vts vtune 10k
 clf vtune 0 10p
-* enable and band code 4 through 1 kOhm, 100 ps edges
-ven en_s 0 pwl(0 0 1n 0 1.1n {vdd})
+* enable and band code 4 through 1 kOhm
+ven en_s 0 {vdd}
 rs_en en_s en 1k
 vb2 b2_s 0 {vdd}
 vb1 b1_s 0 0
@@ -34,13 +35,15 @@ xcl_qn qn 0 cap_cmim w=3u l=3u m=1
 * detector bias load: a diode-connected NMOS on IDET
 xmdet idet idet 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 * start: decaying 2.44 GHz bursts (1 ns decay) into both tanks, Q 90 deg ahead (as benches/quad.sp)
-iki in ip sin(0 3m 2.44g 2n 1e9 0)
-ikq qn qp sin(0 3m 2.44g 2n 1e9 90)
+iki in ip sin(0 3m 2.44g 0 1e9 0)
+ikq qn qp sin(0 3m 2.44g 0 1e9 90)
 .control
-save v(ip) v(in) v(qp) v(qn)
+save v(ip) v(in) v(qp) v(qn) i(vdd_src)
 tran 2p 50n 0 2p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
+* envelope for review: I tank peak over 10 to 15 ns (vi_10ns), against the last 10 ns
+meas tran vi_10ns max vi from=10n to=15n
 meas tran vi_max max vi from=40n to=50n
 meas tran vi_min min vi from=40n to=50n
 meas tran vq_max max vq from=40n to=50n
@@ -48,6 +51,9 @@ meas tran vq_min min vq from=40n to=50n
 let vi_pp = vi_max - vi_min
 let vq_pp = vq_max - vq_min
 print vi_pp vq_pp
+meas tran i_dd_avg avg i(vdd_src) from=40n to=50n
+let i_dd_ma = -i_dd_avg*1e3
+print i_dd_ma
 * frequency from ten periods of the I tank after 40 ns
 meas tran t_a when vi=0 rise=1 td=40n
 meas tran t_b when vi=0 rise=11 td=40n

@@ -1,8 +1,6 @@
 #==================================================================================================
 # qvco_core.tcl: the drawn core of berthquad, Magic Tcl
 #==================================================================================================
-# run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-#      layout/qvco_core.tcl   (from build/layout; make layout)
 
 # ---- device sizes (build/xschem/*.spice, spice/qvco_core.spice) ----------------------------------
 # pmos: w a finger, nf fingers; a group of parallel instances is one device of their fingers
@@ -47,9 +45,10 @@ set HS_KICK_W   4.0     ;# headsrc XM16 XM17, l 0.13
 set LMIN        0.13
 
 # ---- rules drawn by (the kit's KLayout deck measures them) -----------------------------------------
-set LU_B        20.0    ;# LU.b: N+ outside a well within 20 um of a substrate tie (each nmos has its ring)
+set LU_B        20.0    ;# LU.b: N+ outside a well within 20 um of a substrate tie: each nmos has its own ring
 set M1_E        0.22    ;# M1.e: space beside Metal1 wider than 0.3 um over a run above 1 um
 set M1_F        0.6     ;# M1.f: space where Metal1 width and run pass 10 um
+set M1_TAB      0.3     ;# gate tab, the script's one Metal1 line: not wide, so M1_E and M1_F stay unused
 set MX_E        0.24    ;# M2.e..M5.e: space beside Metal2..5 wider than 0.39 um
 set MX_F        0.6     ;# M2.f..M5.f: space where width and run pass 10 um (cap plates)
 set TM2_BR      5.0     ;# TM2.bR: TopMetal2 space beside lines wider than 5 um
@@ -57,23 +56,27 @@ set V_BOX       0.2     ;# Via1..Via4 cut 0.19 with 5 nm border
 set V5_BOX      0.9     ;# TopVia1
 set V6_BOX      2.0     ;# TopVia2
 set RING_Y      0.9     ;# gate end to guard ring: pSD.i, pSD.j (0.3 um of select beyond the gate), room for the gate via
+set STRAP_MIN   5       ;# strips from which a device's drains and sources are strapped on Metal3 over it
+set STRAP_LEN   1.5     ;# strip length that holds two straps
+set STRAP_W     0.38    ;# strap, narrow line
 set VIA_SD      90      ;# % of a source or drain strip under Via1: M2.b to the gate bar
 
 # ---- floorplan ------------------------------------------------------------------------------------
 set DEV_GAP     2.0     ;# beside a pmos (n-wells of different nets, NW.b)
 set DEV_GAP_S   1.0     ;# between caps, resistors and nmos (M5 plates: MX_F)
 set TRK_W       0.38    ;# Metal3 track, narrow line
-set TRK_PITCH   [expr {0.38 + $MX_E + 0.08}]
-set TRK_TANK    1.0     ;# tank and head tracks, wide line
+set TRK_TANK    0.6     ;# tank and head tracks, wide line
 set TRUNK_W     0.38    ;# Metal4 trunk in the spine
 set TRUNK_TANK  1.0
 set TRUNK_GAP   [expr {$MX_E + 0.06}]
+set TRUNK_GAP_TANK 1.2  ;# beside a tank trunk: less coupling into the tank
 set CH_GAP      0.3     ;# row edge to first track
 set PAD_V       0.4     ;# metal pad around a Via1..Via4
 set CAP_TAB     1.2     ;# cap plate edge to its bottom-plate pin
 set TM_W        2.0     ;# TopMetal1 tab of a cap's top plate
 set PIN_TM2     4.0     ;# tank pin on TopMetal2, under the wide-line width
 set WIDE_NETS   {IP IN QP QN HEAD_I HEAD_Q VDD VSS}
+set TANK_NETS   {IP IN QP QN}
 
 units microns
 snap internal
@@ -159,19 +162,48 @@ proc tx {t px py} {
 
 # pins of a placed device: list of {net x y dir}, dir up or dn, on Metal2
 proc pins {kind geo t nets} {
-    global V_BOX
+    global V_BOX STRAP_MIN STRAP_LEN STRAP_W M1_TAB
     set m2 [layers $geo {metal2 via1}]
     set out {}
     if {[string match *mos $kind]} {
         lassign $nets D G S B
         set sd [lsort -real -unique [lmap r [layers $geo {pdiffc ndiffc}] { expr {([lindex $r 0] + [lindex $r 2]) / 2.0} }]]
         set dy1 [lindex [bbox [layers $geo {pdiffc ndiffc}]] 1]
-        set i 0
+        # strips: x, net, Metal2 span
+        set strips {}; set i 0
         foreach xc $sd {
-            set top -1e9
-            foreach r $m2 { lassign $r a b c d; if {$a <= $xc && $c >= $xc && $d > $dy1} { set top [expr {max($top,$d)}] } }
-            lappend out [list [expr {$i % 2 ? $S : $D}] {*}[tx $t $xc $top] up]
+            set top -1e9; set low 1e9
+            foreach r $m2 { lassign $r a b c d; if {$a <= $xc && $c >= $xc && $d > $dy1} { set top [expr {max($top,$d)}]; set low [expr {min($low,$b)}] } }
+            lappend strips [list $xc [expr {$i % 2 ? $S : $D}] $low $top]
             incr i
+        }
+        set xs [expr {[lindex $sd 0] - 0.15}]
+        set ring {}
+        foreach r $m2 { if {[lindex $r 2] < $xs} { lappend ring $r } }
+        lassign [bbox $ring] ra rb rc rd
+        lassign [lindex $strips 0] x0 n0 low top
+        if {[llength $strips] >= $STRAP_MIN && $top - $low >= $STRAP_LEN} {
+            # Metal3 straps over the device, drains high and sources low, one stub each beside it
+            lassign [tx $t [expr {($ra+$rc)/2.0}] 0] XB
+            set Xs [lmap q $strips { lindex [tx $t [lindex $q 0] 0] 0 }]
+            set out_side [expr {$XB < [tcl::mathfunc::min {*}$Xs] ? 1 : -1}]
+            set Xe [expr {$out_side > 0 ? [tcl::mathfunc::max {*}$Xs] : [tcl::mathfunc::min {*}$Xs]}]
+            set nets [lsort -unique [list $D $S]]
+            set k 0
+            foreach n [expr {$D eq $S ? [list $D] : [list $D $S]}] {
+                set yc [expr {$D eq $S ? ($low + $top) / 2.0 : ($n eq $D ? $top - $STRAP_W/2 - 0.05 : $low + $STRAP_W/2 + 0.05)}]
+                lassign [tx $t 0 $yc] dummy Y
+                set Xp [expr {$Xe + $out_side * (0.45 + 0.45 * $k)}]
+                set xa $Xp; set xb $Xp
+                foreach q $strips X $Xs { if {[lindex $q 1] eq $n} { sq via2 $X $Y $V_BOX; set xa [expr {min($xa,$X)}]; set xb [expr {max($xb,$X)}] } }
+                rect metal3 [expr {$xa - 0.2}] [expr {$Y - $STRAP_W/2}] [expr {$xb + 0.2}] [expr {$Y + $STRAP_W/2}]
+                rect metal2 [expr {$Xp - 0.1}] [expr {$Y - 0.2}] [expr {$Xp + 0.1}] [expr {$Y + 0.1}]
+                sq via2 $Xp $Y $V_BOX
+                lappend out [list $n $Xp $Y up]
+                incr k
+            }
+        } else {
+            foreach q $strips { lassign $q xc n low top; lappend out [list $n {*}[tx $t $xc $top] up] }
         }
         # gate: down from the Via1 pad of the gate contact nearest the middle
         set pcx [bbox [layers $geo polycont]]
@@ -186,13 +218,10 @@ proc pins {kind geo t nets} {
         set bot 1e9
         foreach r [layers $geo {metal1 polycont}] { lassign $r a b c d; if {$d < $dy1 && $a <= $gx && $c >= $gx} { set bot [expr {min($bot,$b)}] } }
         lassign [tx $t $gx $bot] X Y
-        rect metal1 [expr {$X - 0.15}] [expr {$Y + 0.05}] [expr {$X + 0.15}] [expr {$Y - 0.4}]
+        rect metal1 [expr {$X - $M1_TAB/2}] [expr {$Y + 0.05}] [expr {$X + $M1_TAB/2}] [expr {$Y - 0.4}]
         rect metal2 [expr {$X - 0.1}] [expr {$Y - 0.1}] [expr {$X + 0.1}] [expr {$Y - 0.4}]
         sq via1 $X [expr {$Y - 0.25}] $V_BOX
         lappend out [list $G $X [expr {$Y - 0.4}] dn]
-        set xs [expr {[lindex $sd 0] - 0.15}]
-        set ring {}
-        foreach r $m2 { if {[lindex $r 2] < $xs} { lappend ring $r } }
         lassign [bbox $ring] a b c d
         if {$B ne ""} { lappend out [list $B {*}[tx $t [expr {($a+$c)/2.0}] $d] up] }
     } elseif {$kind eq "cap_cmim"} {
@@ -342,6 +371,13 @@ foreach N [lsort [dict keys $CHAN]] {
     if {[regexp {^X([CB])I_(.*)$} $N -> k rest]} { set M X${k}Q_$rest }
     if {$M ne ""} { lappend PAIRS [list $N $M] } else { lappend SHARED $N }
 }
+# the two tank trunks of a core apart, a head trunk between them (their coupling counts twice)
+set PAIRS [lsort -command {apply {{a b} {
+    set o {IN 0 HEAD_I 1 IP 2}
+    set ka [expr {[dict exists $o [lindex $a 0]] ? [dict get $o [lindex $a 0]] : 3}]
+    set kb [expr {[dict exists $o [lindex $b 0]] ? [dict get $o [lindex $b 0]] : 3}]
+    return [expr {$ka - $kb}]
+}}} $PAIRS]
 proc wide {n} { global WIDE_NETS; return [expr {[lsearch $WIDE_NETS $n] >= 0}] }
 proc tw {n} { global TRUNK_W TRUNK_TANK; return [expr {[wide $n] ? $TRUNK_TANK : $TRUNK_W}] }
 set TX [dict create]
@@ -357,12 +393,15 @@ foreach N $SHARED {
     incr k
 }
 set xo [expr {max($xr, -$xl)}]
+set prev ""
 foreach p $PAIRS {
     lassign $p a b
     set w [expr {max([tw $a], [tw $b])}]
-    dict set TX $a [expr {-($xo + $TRUNK_GAP + $w/2)}]
-    dict set TX $b [expr {$xo + $TRUNK_GAP + $w/2}]
-    set xo [expr {$xo + $TRUNK_GAP + $w}]
+    set gap [expr {[lsearch $TANK_NETS $a] >= 0 || [lsearch $TANK_NETS $prev] >= 0 ? $TRUNK_GAP_TANK : $TRUNK_GAP}]
+    dict set TX $a [expr {-($xo + $gap + $w/2)}]
+    dict set TX $b [expr {$xo + $gap + $w/2}]
+    set xo [expr {$xo + $gap + $w}]
+    set prev $a
 }
 set SPINE $xo
 puts "qvco_core: [llength $SHARED] shared and [llength $PAIRS] paired trunks, spine half-width $SPINE"

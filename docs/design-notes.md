@@ -99,3 +99,40 @@ transistor-level schematic runs unless a line says otherwise; each names the ben
 - **The wake run took 18 minutes** for a 400 ns window at typical on a loaded machine, near the bench's
   time limit. Fix: the window cut to 330 ns (the last 50 ns still start some 250 ns after WAKE) and the
   bench given 25 minutes.
+
+## Core layout (layout/qvco_core.tcl)
+Figures from the drawn core: `make layout`, `signoff extract signoff/qvco_core.toml qvco_core` (LVS,
+extracted netlist) and `signoff run signoff/qvco_core.toml --only drc` (the kit's KLayout deck).
+- **Every MIM top plate floating.** LVS found each cap_cmim's first terminal on a node of its own.
+  Cause: the script looked for the top plate's contact under the name mimcc, but Magic writes the
+  layer as mimcapcontact; finding none, it drew the TopMetal1 tab from a far-off height, so no tab
+  reached a plate. Fix: read mimcapcontact.
+- **IP shorted to IN, QP to QN.** Two causes. The Metal5 strap from each tank trunk to its TopMetal2 pin
+  crossed the other tank trunks' Metal5 risers; fix: each trunk rises on Metal4 to its own strap height.
+  And the track packer kept, for a shared row of tracks, the end of the last net placed instead of the
+  farthest end, so a short net could be placed over a longer one; fix: the farthest end.
+- **pSD.i, pSD.j (347 and 80 errors).** The kit's Magic MOS generator with gate contacts only at the
+  bottom (topc 0) draws the guard ring 0.09 um from the top end of the gates. Fix: set_y_to_guard 0.9
+  (RING_Y), which also leaves room for the gate via.
+- **M2.b on narrow devices and varactors.** The generator's gate Via1 sits 0.15 um from the drain and
+  source vias on a 0.5 um device, and the l = 0.8 um varactor's strip vias reach to within 0.17 um of
+  its gate bar. Fix: the script draws the gate via itself below the contact (a Metal1 tab), and the
+  strips carry Via1 over 90% of their length (VIA_SD).
+- **M2.b at the gate stub.** A gate stub dropped between two gate-contact pads left 0.06 um notches.
+  Fix: the stub leaves from the gate contact nearest the middle, aligned with its pad.
+- **EXTB.c at the rsil.** Magic's EXTBlock on the rsil lay 0.31 um from the pSD of the resistor's own
+  guard ring. Fix: poly resistors are drawn without a guard ring (every nmos keeps its own substrate
+  ring, so the substrate is tied within 2 um of each N+ area, LU.b).
+- **First cut 61,700 um2 against the 40,000 um2 budget.** Causes: every series resistor's middle node
+  took a trunk and tracks in two channels, the 30 um kick cap set a 34 um row, and every device kept
+  2 um from its neighbours. Fix: every second piece of a split resistor is drawn upside down (its
+  middle node stays in one channel), XC2 is two parallel 30 x 15 um plates (one a side), 1 um between
+  caps, resistors and nmos: 37,800 um2 (bounding box 190 x 199 um).
+- **Tank wiring ten times its estimate.** With a Metal2 stub from every drain and source strip to its
+  track, each tank node carried 270 to 281 fF of extracted wiring capacitance (the leaves estimate
+  20 fF), 81 fF of it to its head node and 50 fF between IP and IN (adjacent 1 um tank trunks and
+  tracks); the extracted core ran at 2255 MHz at typical (schematic 2458 MHz) and did not start at slow
+  (I tank 3 mV peak-to-peak after 50 ns). Fix: drains and sources of every device of five or more
+  strips are strapped on Metal3 over the device with one stub a net, the tank trunks lie 1.2 um from
+  their neighbours with a head trunk between IP and IN, tank tracks 0.6 um wide: 184 / 167 / 185 / 168 fF
+  on IP / IN / QP / QN.
