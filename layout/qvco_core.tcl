@@ -10,11 +10,13 @@ set PAIR_NF     32      ;# 16 instances x ng 2, one n-well a drain
 set VAR_W       2.5     ;# varactor: 5u/0.8u ng=2
 set VAR_L       0.8
 set VAR_NF      16      ;# 8 instances x ng 2 a side
-set CC_W        15.0    ;# xcore XCC1/2 cap_cmim coupling
+set CC_W        15.0    ;# xcore XCC1/2 cap_cmim coupling, 15 x 15 um
+set CC_ASPECT   1.5     ;# drawn 22.5 x 10 um, the same area (perimeter +0.3% of C), to keep the pair rows low
 set RS_W        2.0     ;# xcore XRS1/2 rppd series
 set RS_L        8.4
 set RB_W        0.5     ;# xcore XRB1/2 rhigh well bias
 set RB_L        11.8
+set RXN         2       ;# RS and RB drawn as two pieces in series
 set BANK_C      {5.7 8.06 11.4}  ;# capbank XCA/XCB unit side, bits 0 1 2
 set BANK_NF     {5 10 20}        ;# capbank XS switch fingers, 2u/0.13u each
 set BANK_SW_W   2.0
@@ -267,7 +269,7 @@ proc net {core n} {
     set map(I) {HEAD HEAD_I TP IP TN IN CP QP CN QN SX SI}
     set map(Q) {HEAD HEAD_Q TP QP TN QN CP IN CN IP SX SQ}
     if {[dict exists $map($core) $n]} { return [dict get $map($core) $n] }
-    if {[regexp {^(WP|WN|XP|XN)$} $n]} { return XC${core}_$n }
+    if {[regexp {^(WP|WN|XP|XN|HEAD.)} $n]} { return XC${core}_$n }
     if {[regexp {^(A|K|D)[0-9]} $n]} { return XB${core}_$n }
     return $n
 }
@@ -283,8 +285,8 @@ proc ress {kind w l n nets} {
     lassign $nets a b
     set out {}
     for {set k 1} {$k <= $n} {incr k} {
-        set p [expr {$k == 1 ? $a : "${a}s[expr {$k-1}]"}]
-        set q [expr {$k == $n ? $b : "${a}s$k"}]
+        set p [expr {$k == 1 ? $a : "${a}${b}s[expr {$k-1}]"}]
+        set q [expr {$k == $n ? $b : "${a}${b}s$k"}]
         lappend out [concat [res $kind $w [expr {$l / $n}] [list $p $q]] [expr {$k % 2 ? "" : "f"}]]
     }
     return $out
@@ -308,10 +310,14 @@ proc bankbit {b} {
 # (I Q / Q I: a row whose left is I is followed by one whose left is Q)
 set ROWS {}
 # pair devices with their coupling cap, series rppd and well bias; the varactor of the same tank node
-lappend ROWS [list I [list [cap $CC_W {CP XP}] [res rppd $RS_W $RS_L {XP WP}] [res rhigh $RB_W $RB_L {HEAD WP}] \
-                          [pmos $PAIR_W $PAIR_L $PAIR_NF {TP TN HEAD WP}] [pmos $VAR_W $VAR_L $VAR_NF {VTUNE TP VTUNE VTUNE}]]]
-lappend ROWS [list Q [list [cap $CC_W {CN XN}] [res rppd $RS_W $RS_L {XN WN}] [res rhigh $RB_W $RB_L {HEAD WN}] \
-                          [pmos $PAIR_W $PAIR_L $PAIR_NF {TN TP HEAD WN}] [pmos $VAR_W $VAR_L $VAR_NF {VTUNE TN VTUNE VTUNE}]]]
+proc pairrow {tp tn cp x w} {
+    global CC_W CC_ASPECT RS_W RS_L RB_W RB_L RXN PAIR_W PAIR_L PAIR_NF VAR_W VAR_L VAR_NF
+    return [concat [list [list cap_cmim [list w [expr {$CC_W * $CC_ASPECT}] l [expr {$CC_W / $CC_ASPECT}]] [list $cp $x] ""]] \
+        [ress rppd $RS_W $RS_L $RXN [list $x $w]] [ress rhigh $RB_W $RB_L $RXN [list HEAD $w]] \
+        [list [pmos $PAIR_W $PAIR_L $PAIR_NF [list $tp $tn HEAD $w]] [pmos $VAR_W $VAR_L $VAR_NF [list VTUNE $tp VTUNE VTUNE]]]]
+}
+lappend ROWS [list I [pairrow TP TN CP XP WP]]
+lappend ROWS [list Q [pairrow TN TP CN XN WN]]
 lappend ROWS [list I [concat [bankbit 0] [bankbit 1]]]
 lappend ROWS [list Q [bankbit 2]]
 # fixed caps: I Q | Q I along the row (a fifth element o: the other core's)

@@ -127,12 +127,17 @@ extracted netlist) and `signoff run signoff/qvco_core.toml --only drc` (the kit'
   took a trunk and tracks in two channels, the 30 um kick cap set a 34 um row, and every device kept
   2 um from its neighbours. Fix: every second piece of a split resistor is drawn upside down (its
   middle node stays in one channel), XC2 is two parallel 30 x 15 um plates (one a side), 1 um between
-  caps, resistors and nmos: 37,800 um2 (bounding box 190 x 199 um).
+  caps, resistors and nmos; later the coupling caps drawn 22.5 x 10 um (the same area) and the pair
+  rows' resistors in two flipped pieces, so those rows are 10 um high, not 16: 34,190 um2 (bounding
+  box 185.6 x 184.2 um).
 - **Tank wiring ten times its estimate.** With a Metal2 stub from every drain and source strip to its
   track, each tank node carried 270 to 281 fF of extracted wiring capacitance (the leaves estimate
   20 fF), 81 fF of it to its head node and 50 fF between IP and IN (adjacent 1 um tank trunks and
   tracks); the extracted core ran at 2255 MHz at typical (schematic 2458 MHz) and did not start at slow
   (I tank 3 mV peak-to-peak after 50 ns). Fix: drains and sources of every device of five or more
   strips are strapped on Metal3 over the device with one stub a net, the tank trunks lie 1.2 um from
-  their neighbours with a head trunk between IP and IN, tank tracks 0.6 um wide: 184 / 167 / 185 / 168 fF
-  on IP / IN / QP / QN.
+  their neighbours with a head trunk between IP and IN, tank tracks 0.6 um wide, lower pair rows:
+  170 / 159 / 173 / 160 fF on IP / IN / QP / QN (I and Q within 2%; P and N differ by 10 fF). The
+  extracted core then runs and swings at slow (benches/core.sp, head biased from the operating point:
+  1.33 V at 2282 MHz, schematic 1.36 V at 2387 MHz). This wiring is about eight times the leaves'
+  20 fF estimate: the band plan must carry it.
