@@ -134,7 +134,8 @@ proc layers {geo names} { set rs {}; foreach n $names { if {[dict exists $geo $n
 
 set NDEV 0
 set GEO [dict create]
-# place device: returns {x1 y1 x2 y2} and records its pins {net x y dir}
+# place a generated device, its lower left at (x, y) or its lower right with anchor R, mirrored in x by
+# flip and in y by flipy: returns {paint transform x2 y2}
 proc place {kind params x y flip anchor {flipy 0}} {
     global NDEV GEO
     set inst d[incr NDEV]
@@ -190,7 +191,6 @@ proc pins {kind geo t nets} {
             set Xs [lmap q $strips { lindex [tx $t [lindex $q 0] 0] 0 }]
             set out_side [expr {$XB < [tcl::mathfunc::min {*}$Xs] ? 1 : -1}]
             set Xe [expr {$out_side > 0 ? [tcl::mathfunc::max {*}$Xs] : [tcl::mathfunc::min {*}$Xs]}]
-            set nets [lsort -unique [list $D $S]]
             set k 0
             foreach n [expr {$D eq $S ? [list $D] : [list $D $S]}] {
                 set yc [expr {$D eq $S ? ($low + $top) / 2.0 : ($n eq $D ? $top - $STRAP_W/2 - 0.05 : $low + $STRAP_W/2 + 0.05)}]
@@ -233,7 +233,6 @@ proc pins {kind geo t nets} {
         lassign [tx $t $a $d] X1 Y1
         lassign [tx $t $c $b] X2 Y0
         if {$X1 > $X2} { lassign [list $X2 $X1] X1 X2 }
-        set X1 [expr {$X1}]
         # bottom plate: Metal5 tab up at the left
         set bx [expr {$X1 + 1.0}]
         rect metal5 [expr {$bx-0.3}] [expr {$Y1-0.1}] [expr {$bx+0.3}] [expr {$Y1+$CAP_TAB}]
@@ -263,7 +262,8 @@ proc pins {kind geo t nets} {
 }
 
 # ---- netlist of the core, as rows of devices -------------------------------------------------------
-# A device: {kind params nets}; nets in the core's own names, resolved by core (I or Q):
+# A device: {kind params nets flags}, flags o (the other core's) and f (upside down); nets in the core's
+# own names, resolved by core (I or Q):
 # HEAD TP TN CP CN (xcore ports), SX (head branch source), the rest prefixed by the core's instance.
 proc net {core n} {
     set map(I) {HEAD HEAD_I TP IP TN IN CP QP CN QN SX SI}
@@ -320,7 +320,7 @@ lappend ROWS [list I [pairrow TP TN CP XP WP]]
 lappend ROWS [list Q [pairrow TN TP CN XN WN]]
 lappend ROWS [list I [concat [bankbit 0] [bankbit 1]]]
 lappend ROWS [list Q [bankbit 2]]
-# fixed caps: I Q | Q I along the row (a fifth element o: the other core's)
+# fixed caps: I Q | Q I along the row (flag o: the other core's)
 lappend ROWS [list I [list [cap $BANK_CF {TP VSS}] [cap $BANK_CF {TN VSS}] [cap $BANK_CF {TP VSS} o] [cap $BANK_CF {TN VSS} o]]]
 lappend ROWS [list I [list [pmos $HS_M3_W $HS_L $HS_M3_NF {SX GO VDD VDD}] [pmos $HS_M4_W $HS_L $HS_M4_NF {HEAD CB SX VDD}]]]
 # head source reference, filter and enable: one row, drawn once (left then right of the spine)
@@ -371,7 +371,7 @@ foreach row $ROWS {
 set SHARED {}; set PAIRS {}
 foreach N [lsort [dict keys $CHAN]] {
     if {[llength [dict get $CHAN $N]] < 2 && [lsearch $PORTS $N] < 0} continue
-    if {[regexp {^(.*)Q(.*)$} $N]} continue
+    if {[regexp {^(HEAD_Q|SQ|QP|QN|X[CB]Q_.*)$} $N]} continue
     set M ""
     foreach {a b} {HEAD_I HEAD_Q SI SQ IP QP IN QN} { if {$N eq $a} { set M $b } }
     if {[regexp {^X([CB])I_(.*)$} $N -> k rest]} { set M X${k}Q_$rest }
