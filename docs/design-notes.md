@@ -133,11 +133,17 @@ extracted netlist) and `signoff run signoff/qvco_core.toml --only drc` (the kit'
 - **Tank wiring ten times its estimate.** With a Metal2 stub from every drain and source strip to its
   track, each tank node carried 270 to 281 fF of extracted wiring capacitance (the leaves estimate
   20 fF), 81 fF of it to its head node and 50 fF between IP and IN (adjacent 1 um tank trunks and
-  tracks); the extracted core ran at 2255 MHz at typical (schematic 2458 MHz) and did not start at slow
-  (I tank 3 mV peak-to-peak after 50 ns). Fix: drains and sources of every device of five or more
-  strips are strapped on Metal3 over the device with one stub a net, the tank trunks lie 1.2 um from
-  their neighbours with a head trunk between IP and IN, tank tracks 0.6 um wide, lower pair rows:
-  170 / 159 / 173 / 160 fF on IP / IN / QP / QN (I and Q within 2%; P and N differ by 10 fF). The
-  extracted core then runs and swings at slow (benches/core.sp, head biased from the operating point:
-  1.33 V at 2282 MHz, schematic 1.36 V at 2387 MHz). This wiring is about eight times the leaves'
-  20 fF estimate: the band plan must carry it.
+  tracks); the extracted core ran at 2255 MHz at typical against 2458 MHz on the schematic (first
+  benches/core.sp, EN at 1 ns, 50 ns). Fix: drains and sources of every device of five or more strips
+  are strapped on Metal3 over the device with one stub a net, the tank trunks lie 1.2 um from their
+  neighbours with a head trunk between IP and IN, tank tracks 0.6 um wide, and the pair rows are
+  lower: 170 / 159 / 173 / 160 fF on IP / IN / QP / QN (I and Q within 2%; P and N differ by 10 fF).
+  Still about eight times the leaves' estimate: on the extracted core the frequency is 96 to 98 MHz
+  (4%) below the schematic's at each corner (`signoff run signoff/qvco_core.toml`, 2329 / 2289 /
+  2370 MHz against 2427 / 2387 / 2466 MHz typ / slow / fast), which the band plan must carry.
+- **The core row missed at slow.** With EN raised at 1 ns the first core bench measured the last
+  10 ns of 50: at slow the schematic core reached 0.94 V peak-to-peak and the first extracted one
+  3 mV. Cause: the head source itself takes 60 to 70 ns to settle at slow (the wake bench's
+  t_head90_ns), so the row timed the bias start-up, which is the wake row's, not the core's. Fix: EN
+  high from the operating point, the kick as in benches/quad.sp, 30 ns: the swing settles within
+  about 10 ns (extracted: 1.47 / 1.36 / 1.51 V typ / slow / fast).
