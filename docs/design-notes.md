@@ -140,7 +140,8 @@ extracted netlist) and `signoff run signoff/qvco_core.toml --only drc` (the kit'
   lower: 170 / 159 / 173 / 160 fF on IP / IN / QP / QN (I and Q within 2%; P and N differ by 10 fF).
   Still about eight times the leaves' estimate: on the extracted core the frequency is 96 to 98 MHz
   (4%) below the schematic's at each corner (`signoff run signoff/qvco_core.toml`, 2329 / 2289 /
-  2370 MHz against 2427 / 2387 / 2466 MHz typ / slow / fast), which the band plan must carry.
+  2370 MHz against 2427 / 2387 / 2466 MHz typ / slow / fast from `signoff sim signoff/qvco_core.toml
+  core --schematic`), which the band plan must carry.
 - **The core row missed at slow.** With EN raised at 1 ns the first core bench measured the last
   10 ns of 50: at slow the schematic core reached 0.94 V peak-to-peak and the first extracted one
   3 mV. Cause: the head source itself takes 60 to 70 ns to settle at slow (the wake bench's
