@@ -27,7 +27,7 @@ rs_b0 b0_s b0 1k
 xdut vdd 0 iref en b0 b1 b2 vtune ip in qp qn idet qvco_core
 xli ip in 0 ind_q10
 xlq qp qn 0 ind_q10
-* stand-in loads a tank node: buffer input and detector rectifier, about 14 fF
+* stand-in loads a tank node: buffer input and detector rectifier, about 16 fF (9 um2 at 1.5 fF/um2, 12 um at 0.19 fF/um)
 xcl_ip ip 0 cap_cmim w=3u l=3u m=1
 xcl_in in 0 cap_cmim w=3u l=3u m=1
 xcl_qp qp 0 cap_cmim w=3u l=3u m=1
