@@ -46,16 +46,19 @@ xcw_timeout timeout 0 cparasitic C=5f
 
 * start-up noise
 * Devices are silent in transient, so each tank gets the running core's equivalent noise current as a
-* seeded held Gaussian (trrandom repeats; trnoise can't be seeded). sigma = i_n / sqrt(2 ts), ts 20 ps,
-* with i_n from benches/wake_noise.sp at typical; the slow and fast sizes are in doc/design-notes.md.
-in_i xdut.in xdut.ip trrandom(2 20p 0 1.87u 0)
-in_q xdut.qn xdut.qp trrandom(2 20p 0 1.87u 0)
+* seeded held Gaussian (trrandom repeats; trnoise can't be seeded). A hold of ts has the one-sided
+* density 2 sigma^2 ts sinc^2(f ts), so sigma = i_n / sqrt(2 ts sinc^2) with i_n from
+* benches/wake_noise.sp at typical. ts is 100 ps, not 20: every new value is a breakpoint, and the
+* longer hold ran the bench 36% faster with the same figures (doc/design-notes.md).
+in_i xdut.in xdut.ip trrandom(2 100p 0 0.922u 0)
+in_q xdut.qn xdut.qp trrandom(2 100p 0 0.922u 0)
 
 .control
 save v(vdd) v(clk) v(wake) v(amp_ok) v(en_core) v(en_buf) v(ready) v(timeout) i(vdd_src)
 + v(oip) v(oin) v(oqp) v(oqn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
-* A round 4 ps step divides the sources' breakpoints and left ngspice a 2.5e-24 s step
-* ('timestep too small' at the kit's flip-flop): 3.99 ps.
+* A round maximum step that divides the sources' breakpoints left ngspice a 2.5e-24 s step ('timestep
+* too small' at the kit's flip-flop): 7.99 ps. The run ends 227 ns after WAKE, its last 50 ns the final
+* window.
 tran 2p 260n 0 7.99p
 set wr_singlescale
 set wr_vecnames

@@ -163,3 +163,11 @@ extracted netlist) and `signoff run signoff/qvco_core.toml --only drc` (the kit'
   t_head90_ns), so the row timed the bias start-up, which is the wake row's, not the core's. Fix: EN
   high from the operating point, the kick as in benches/quad.sp, 30 ns: the swing settles within
   about 10 ns (extracted: 1.47 / 1.36 / 1.51 V typ / slow / fast).
+- **The wake run took 23 minutes** at typical (330 ns, 3.99 ps maximum step, noise held 20 ps; the
+  rows allow no run over 20 minutes, and rfmode adds about a quarter). Every new value of a trrandom
+  source is a breakpoint, after which ngspice restarts with a small step: 13,000 of them in the run.
+  Fix: the run ends at 260 ns with a 7.99 ps maximum step (20.8 minutes, t_wake_ns 129.37 against
+  129.38, f_mhz 2438.7 against 2438.6), and the noise is held 100 ps with sigma scaled by
+  1/sqrt(ts sinc^2(f ts)) so its density at 2.44 GHz stays the same (13.4 minutes, t_wake_ns 129.38,
+  t_flag_ns 63.9 against 65.4: another draw of the noise). Wake bench, schematic, typical, before
+  rfmode; three runs.
