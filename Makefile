@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl build main test pytest signoff pending clean layout layout-png mismatch crossings
+.PHONY: all netlists rtl build main test pytest signoff pending clean layout layout-png extracted mismatch crossings
 
 all: main
 
@@ -25,7 +25,7 @@ build/wake_seq.vvp: rtl/wake_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-build: netlists rtl layout
+build: netlists rtl layout extracted
 
 # The drawn core: Magic draws it from layout/qvco_core.tcl (device sizes are the script's constants),
 # layout/fixgds.py adds the EXTBlock and nSD that Magic leaves off poly resistors. LVS compares it
@@ -44,6 +44,15 @@ layout-png: build/layout/qvco_core.gds
 build/layout/qvco_core.spice: spice/qvco_core.spice $(DRAWN:%=build/xschem/%.spice) | build/layout/qvco_core.gds
 	{ cat spice/qvco_core.spice; for c in $(DRAWN); do \
 	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/ cparasitic /d' build/xschem/$$c.spice; done; } > $@
+
+# The extracted core that the macro's benches simulate: signoff's extraction of the drawn core, its
+# gate fingers grouped back into the schematic's instances (layout/merge_fingers.py).
+extracted: build/extracted/qvco_core.merged.spice
+build/extracted/qvco_core.merged.spice: layout/merge_fingers.py build/layout/qvco_core.gds build/layout/qvco_core.spice
+	@mkdir -p $(@D)
+	signoff extract signoff/qvco_core.toml qvco_core > $(@D)/extract.log 2>&1 || { tail -20 $(@D)/extract.log; exit 1; }
+	python3 layout/merge_fingers.py build/extracted/qvco_core.spice build/layout/qvco_core.spice qvco_core > $@.tmp
+	mv $@.tmp $@
 
 # xschem needs $HOME/.xschem (CI runs with an empty HOME); undo in memory lets many start at once.
 build/xschem/%.spice: xschem/%.sch

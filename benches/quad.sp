@@ -14,8 +14,8 @@ ikq xdut.qn xdut.qp sin(0 3m 2.44g 0 1e9 90)
 
 .control
 save v(oip) v(oin) v(oqp) v(oqn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) i(vdd_src)
-+ v(xdut.xqvco.head_i) v(xdut.xqvco.head_q) v(xdut.xqvco.xci.wp) v(xdut.xqvco.xci.wn)
-+ v(xdut.xqvco.xcq.wp) v(xdut.xqvco.xcq.wn)
++ v(xdut.xqvco.head_i) v(xdut.xqvco.head_q) v(xdut.xqvco.xci_wp) v(xdut.xqvco.xci_wn)
++ v(xdut.xqvco.xcq_wp) v(xdut.xqvco.xcq_wn)
 * 120 ns at a 4 ps step: the lag within 0.03 deg of a 160 ns run at 2 ps (doc/design-notes.md)
 tran 2p 120n 0 4p
 
@@ -25,14 +25,15 @@ let i_dd_ma = -i_dd_avg*1e3
 print i_dd_ma
 
 * wells' worst forward bias, last 20 ns
-let fwd_ip = v(xdut.ip) - v(xdut.xqvco.xci.wp)
-let fwd_in = v(xdut.in) - v(xdut.xqvco.xci.wn)
-let fwd_qp = v(xdut.qp) - v(xdut.xqvco.xcq.wp)
-let fwd_qn = v(xdut.qn) - v(xdut.xqvco.xcq.wn)
-let fws_ip = v(xdut.xqvco.head_i) - v(xdut.xqvco.xci.wp)
-let fws_in = v(xdut.xqvco.head_i) - v(xdut.xqvco.xci.wn)
-let fws_qp = v(xdut.xqvco.head_q) - v(xdut.xqvco.xcq.wp)
-let fws_qn = v(xdut.xqvco.head_q) - v(xdut.xqvco.xcq.wn)
+* The core is the extracted one, whose inner nets are named xci_wp (not xci.wp).
+let fwd_ip = v(xdut.ip) - v(xdut.xqvco.xci_wp)
+let fwd_in = v(xdut.in) - v(xdut.xqvco.xci_wn)
+let fwd_qp = v(xdut.qp) - v(xdut.xqvco.xcq_wp)
+let fwd_qn = v(xdut.qn) - v(xdut.xqvco.xcq_wn)
+let fws_ip = v(xdut.xqvco.head_i) - v(xdut.xqvco.xci_wp)
+let fws_in = v(xdut.xqvco.head_i) - v(xdut.xqvco.xci_wn)
+let fws_qp = v(xdut.xqvco.head_q) - v(xdut.xqvco.xcq_wp)
+let fws_qn = v(xdut.xqvco.head_q) - v(xdut.xqvco.xcq_wn)
 meas tran fwd1 max fwd_ip from=100n to=120n
 meas tran fwd2 max fwd_in from=100n to=120n
 meas tran fwd3 max fwd_qp from=100n to=120n
