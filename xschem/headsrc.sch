@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {headsrc: cascoded PMOS head source, ratio 35 to IREF, rsil/cmim gate filter, enable} 0 -400 0 0 0.25 0.25 {}
+T {headsrc: cascoded PMOS head source, ratio 40 to IREF, rsil/cmim gate filter, enable} 0 -400 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=IREF}
@@ -37,30 +37,30 @@ C {lab_pin.sym} 2130 0 0 0 {name=l12 sig_type=std_logic lab=ENd}
 C {lab_pin.sym} 2170 30 0 1 {name=l13 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 2170 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {M9: branch cut in sleep: IREF rests at VSS and draws nothing. NMOS: the pin side sits at 0.28 V at slow, where a PMOS with its gate at VSS would not conduct} 2220 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=M3 l=0.2u w=280u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=M3 l=0.2u w=320u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 290 0 1 {name=l15 sig_type=std_logic lab=SI}
 C {lab_pin.sym} 180 260 0 0 {name=l16 sig_type=std_logic lab=GO}
 C {lab_pin.sym} 220 230 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 260 0 1 {name=l18 sig_type=std_logic lab=VDD}
-T {M3: 35 units of M1: 1.75 mA to HEAD_I; 5 um fingers as M1} 270 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 260 0 0 {name=M4 l=0.2u w=420u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M3: 40 units of M1: 2.0 mA to HEAD_I, 8 um fingers as M1; 1.75 mA left the tank at 0.57 V at slow once the varactors carried their RF loss} 270 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 260 0 0 {name=M4 l=0.2u w=480u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 290 0 1 {name=l19 sig_type=std_logic lab=HEAD_I}
 C {lab_pin.sym} 830 260 0 0 {name=l20 sig_type=std_logic lab=CB}
 C {lab_pin.sym} 870 230 0 1 {name=l21 sig_type=std_logic lab=SI}
 C {lab_pin.sym} 870 260 0 1 {name=l22 sig_type=std_logic lab=VDD}
-T {M4: cascode, 35 units of M2; L 0.2u: gate C on CB sets the wake tail, rout about 7 kOhm at typ} 920 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=M5 l=0.2u w=280u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M4: cascode, 40 units of M2; L 0.2u: gate C on CB sets the wake tail, rout about 7 kOhm at typ} 920 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=M5 l=0.2u w=320u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 290 0 1 {name=l23 sig_type=std_logic lab=SQ}
 C {lab_pin.sym} 1480 260 0 0 {name=l24 sig_type=std_logic lab=GO}
 C {lab_pin.sym} 1520 230 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 260 0 1 {name=l26 sig_type=std_logic lab=VDD}
-T {M5: 35 units of M1: 1.75 mA to HEAD_Q} 1570 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 260 0 0 {name=M6 l=0.2u w=420u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M5: 40 units of M1: 2.0 mA to HEAD_Q} 1570 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 260 0 0 {name=M6 l=0.2u w=480u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2170 290 0 1 {name=l27 sig_type=std_logic lab=HEAD_Q}
 C {lab_pin.sym} 2130 260 0 0 {name=l28 sig_type=std_logic lab=CB}
 C {lab_pin.sym} 2170 230 0 1 {name=l29 sig_type=std_logic lab=SQ}
 C {lab_pin.sym} 2170 260 0 1 {name=l30 sig_type=std_logic lab=VDD}
-T {M6: cascode, 35 units of M2} 2220 190 0 0 0.2 0.2 {}
+T {M6: cascode, 40 units of M2} 2220 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=M7 l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 550 0 1 {name=l31 sig_type=std_logic lab=SD}
 C {lab_pin.sym} 180 520 0 0 {name=l32 sig_type=std_logic lab=GO}
