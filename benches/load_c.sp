@@ -5,7 +5,8 @@ load_c: small-signal C of each tank load at 2.44 GHz, VDD 1.08 and 1.32 V (desig
 * mode, with the Miller charge of the pair's C_gd counted. The detector and the buffer are driven at one
 * input, the other inputs held at 0 V. The wells' coupling inputs CP CN sit at 0 V (the other core's
 * tank, at DC). C = Im(I)/w a tank node; figures c<load>_108_ff, c<load>_132_ff and dc<load>_ff
-* (1.32 V less 1.08 V); the budget is 0.3 fF a node for each load.
+* (1.32 V less 1.08 V); the budget is 0.3 fF a node for each load. For the loaded Q and the start-up
+* margin, g<load>_132_us = Re(I) a node at 1.32 V (the pair's is negative: its -gm).
 *   bank      capbank at code 4 (B2 high), off switches biased from its core's head node
 *   var       varactor at Vtune 0.6 V
 *   pair      xcore (pair, wells, well bias, coupling) fed by the head source as in the core
@@ -83,6 +84,12 @@ let dcvar_ff  = cvar_132_ff - cvar_108_ff
 let dcpair_ff = cpair_132_ff - cpair_108_ff
 let dcdet_ff  = cdet_132_ff - cdet_108_ff
 let dcbuf_ff  = cbuf_132_ff - cbuf_108_ff
+let gbank_132_us = real(-i(vbph))*1e6
+let gvar_132_us  = real(-i(vvph))*1e6
+let gpair_132_us = real(-i(vcph))*1e6
+let gdet_132_us  = real(-i(vdth))*1e6
+let gbuf_132_us  = real(-i(vbfh))*1e6
+print gbank_132_us gvar_132_us gpair_132_us gdet_132_us gbuf_132_us
 print cbank_108_ff cbank_132_ff dcbank_ff
 print cvar_108_ff cvar_132_ff dcvar_ff
 print cpair_108_ff cpair_132_ff dcpair_ff

@@ -16,9 +16,13 @@ T {M1 (drain TP), M2 (drain TN): each W 64u L 0.2u, drawn as sixteen instances o
 the kit draws its length mismatch once an instance whatever its area; 2 nm on one whole device moved the
 quadrature by 1.1 deg, sixteen independent instances bring it to about 0.3 deg a device. Each device's eight
 instances share its own n-well (WP or WN). L 0.2u rather than 0.13u: gmb/gm 0.185 against 0.155
-(the coupling strength m = k cos(phi) gmb/gm). At 0.875 mA a device V_SG is 0.66 V (HEAD about 0.56 V
-in oscillation): 0.5 V of headroom for the head source at 1.08 V. gm 6 mS a device against 1/R_p
-of 1.6 mS a side: start-up margin about 3.} -20 -380 0 0 0.2 0.2 {}
+(the coupling strength m = k cos(phi) gmb/gm). Every instance carries rfmode=1: its gate is a tank node.
+At 1.0 mA a device (2.0 mA a core) HEAD sits at 0.58 V in oscillation at typical, 0.63 V at slow:
+0.45 V of headroom for the head source at 1.08 V.
+Start-up (benches/load_c.sp, typ, code 4, Vtune 0.6 V, at the operating point): the pair gives
+-6.5 mS a node against 3.4 mS of tank loss a node (inductor 2.6, varactor 0.60, bank 0.13, buffer
+0.07 mS), a small-signal loop gain of 1.9. Loaded Q of the tank without the pair about 7.5;
+in oscillation the tank swings 0.67 V differential at typical, 0.64 V or more at slow.} -20 -380 0 0 0.2 0.2 {}
 T {RB1, RB2: rhigh 0.5u x 11.8u, about 35 kOhm: well bias from HEAD. >= 20 kOhm keeps the tank
 loss small; R (Cc + Cwell) = 35k x 0.395p = 14 ns, within the 15 ns budget of the wake window.} 500 -380 0 0 0.2 0.2 {}
 T {CC1, CC2: cap_cmim 15u x 15u, 337 fF. The well node holds about 58 fF (junctions 25 fF, intrinsic
