@@ -47,10 +47,13 @@ C {lab_pin.sym} 180 260 0 0 {name=l18 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 220 230 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 260 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {M5: 10 uA into the replica, matched to M4} 270 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 850 260 0 0 {name=R1 w=0.5u l=6.8u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 850 260 0 0 {name=R1 w=0.5u l=6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 850 230 0 1 {name=l21 sig_type=std_logic lab=A}
 C {lab_pin.sym} 850 290 0 1 {name=l22 sig_type=std_logic lab=S}
-T {R1: level shift plus offset: 10 uA x (R1 - R2), about 50 mV, with the pull-down M19 puts the threshold at 0.2 to 0.25 V peak at typ and slow, 0.15 to 0.2 V at fast; the shift of about 0.17 V lifts the comparator inputs for the NMOS pair} 920 190 0 0 0.2 0.2 {}
+T {R1: level shift plus offset: 10 uA x (R1 - R2), about 27 mV; with the pull-down M19 the threshold is
+0.34 / 0.37 / 0.32 V of differential tank amplitude at typ / slow / fast (0.42 / 0.46 / 0.38 with R1 6.8u),
+about half the final amplitude (0.67 / 0.64 V), so that AMP_OK rises near 75% of it while the tank grows;
+the shift of about 0.16 V lifts the comparator inputs for the NMOS pair} 920 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1500 260 0 0 {name=R2 w=0.5u l=5u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 230 0 1 {name=l23 sig_type=std_logic lab=AR}
 C {lab_pin.sym} 1500 290 0 1 {name=l24 sig_type=std_logic lab=SR}

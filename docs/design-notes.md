@@ -99,3 +99,69 @@ transistor-level schematic runs unless a line says otherwise; each names the ben
 - **The wake run took 18 minutes** for a 400 ns window at typical on a loaded machine, near the bench's
   time limit. Fix: the window cut to 330 ns (the last 50 ns still start some 250 ns after WAKE) and the
   bench given 25 minutes.
+
+## Tank (rfmode=1)
+Figures in this section are from the schematic. "Scratch runs" are the whole macro (every leaf at
+transistor level, buffers and detector included) with the pair and varactor instances merged into one
+m= instance each: at nominal they give the same waveforms as the drawn leaves (3e-10 V apart over a 4 ns
+run at typical) in a quarter of the time. Band figures are 40 ns runs from a quadrature start, frequency
+over the last 20 ns, as benches/band.sp takes them.
+
+- **The varactor was simulated without its loss.** With rfmode=0 the kit's MOS has no channel, gate or
+  bulk resistance, and one varactor side (8 x 5u/0.8u) had a Q of about 6000; with rfmode=1 its Q is
+  2.4 in the C-V step and 3 inverted. Fix: rfmode=1 on every pair and varactor instance, and L 0.2u
+  for the thin-oxide part (the channel's loss goes as L^2): one side now has Q 11.9 / 10.9 / 29 at
+  Vtune 0.2 / 0.6 / 1.0 V at typical, 11 or more at slow and fast (benches/varactor_cv.sp).
+- **The C-V step sat at the bottom of the tune range** (Kvco 340 MHz/V from 0.2 to 0.6 V, 85 MHz/V
+  from 0.6 to 1.0 V). Cause: the thin-oxide PMOS inverts at VTUNE 0.35 to 0.5 V, set by its threshold;
+  its length moves the step by under 50 mV (.ac C-V of L 0.13u to 0.8u). Fix: a thick-oxide
+  sg13_hv_pmos part (L 0.45u, step at 0.55 to 0.8 V) in parallel with the thin-oxide one: Kvco 271 and
+  181 MHz/V at code 4, typical (scratch runs).
+- **An off bank switch with rfmode=1 made every transient 10 to 40 times slower.** Its NQS charge model
+  (swnqs = 5 with rfmode=1) forces steps of about 0.05 ps when the switch sits in accumulation with its
+  nodes near 0.56 to 0.7 V: a capbank alone, fed from 200 ohm, took 4274 time points for 2 ns at 0.56 V
+  and 40257 at 0.7 V, against about 1060 at 0.3 to 0.5 V and at 0.9 V, and 1008 at 0.7 V with swnqs
+  set to 0 in a scratch copy of the model. The on switch is not affected. Fix: the switches stay at
+  rfmode=0; the bank's C and Q at 2.44 GHz agree within 0.5% and 5% between rfmode 0 and 1 (.ac at
+  codes 0, 4 and 7), so no loss is hidden. Not mended: the whole macro with rfmode=1 on its 80 pair and
+  varactor instances a core runs 4 times slower than the same netlist with merged instances (78 s against
+  19 s for 4 ns at typical); the quad bench at 160 ns would take about 50 minutes.
+- **The tank swung 0.57 V at slow** once the varactor carried its loss (1.75 mA a core, code 4, Vtune
+  0.6 V, scratch run). Fix: head mirror ratio 35 to 40, 2.0 mA a core (cores 4.0 mA at typical, the
+  whole macro 5.5 mA): 0.66 to 0.75 V differential at slow over the tune range, the wells' forward bias
+  0.24 V or less on core I at every corner and crossing (scratch runs).
+- **The band was too narrow for a spare code.** With the first resized varactor the span of code 4 was
+  127 to 158 MHz over the corners and crossings, code 4 centred at 2386 MHz at typical, and a code step
+  of about 25 MHz; a 20 MHz margin on both band edges with the best code off either end needs about 160
+  MHz of span and a step near 40 MHz. Fix: varactor 25% wider, bank LSB 63 fF (6.5u square, about
+  48 fF a node with the off switch in series, 40 MHz a code), fixed cap_cmim 14.6u square (two a node).
+  The table below has the result.
+- **The pair's capacitance follows the supply** (benches/load_c.sp, typ): 0.73 fF a node from 1.08 to
+  1.32 V against the 0.3 fF budget, about 2 MHz/V of pushing alone. Cause: the head current rises 6.1%
+  over the range (1.927 to 2.046 mA, operating point) and the head node with it (8.6 mV), which moves
+  the pair's drain and well junctions. A longer cascode (L 0.4u and 0.8u) and a larger cascode-bias drop
+  (R1 6u and 8u) left it at 0.70 to 0.74 fF. Not mended: the mirror and its reference branch must hold
+  the current to about 2% over the supply.
+- **AMP_OK would rise too late for the new amplitude.** The wake bench gave amp_at_flag 0.90 / 0.96 /
+  0.84 (typ / slow / fast) before this change, above the 60 to 90% window at slow, and the detector's
+  threshold (0.42 / 0.46 / 0.38 V of differential tank amplitude, detector alone under a slow quadrature
+  amplitude ramp) stayed where it was while the final amplitude moved. Fix: R1 6.8u to 6u: 0.34 / 0.37 /
+  0.32 V, about half the final amplitude, since the flag lags a growing tank (the ratio of amp_at_flag to
+  the static threshold's fraction was 1.35 to 1.65 in the earlier runs). Not yet shown on the wake bench.
+
+The band over the corners and the crossings, scratch runs at the best code found (one or two codes run
+at each, chosen from the code step of about 40 MHz):
+
+| case | process, supply, temperature, passives | code | f at Vtune 1.0 / 0.2 V (MHz) | margin (MHz) |
+|---|---|---|---|---|
+| typ | tt, 1.2 V, 27 C, typ | 4 | 2355.7 / 2536.6 | 44.3 |
+| slow | ss, 1.08 V, -20 C, wcs | 3 | 2367.7 / 2550.3 | 32.3 |
+| fast | ff, 1.32 V, 85 C, bcs | 5 | 2353.0 / 2521.8 | 38.3 |
+| typical transistors, bcs | tt, 1.2 V, 27 C, bcs | 6 | 2349.0 / 2528.2 | 45.0 |
+| typical transistors, wcs | tt, 1.2 V, 27 C, wcs | 3 | 2338.6 / 2515.7 | 32.2 (code 2: 20.1) |
+| slow and hot | ss, 1.08 V, 85 C, wcs | 3 | 2357.6 / 2530.3 | 42.4 |
+| fast and cold, low supply | ff, 1.08 V, -20 C, bcs | 5 | 2359.9 / 2552.0 | 40.1 |
+
+The quad bench on the merged-instance netlist at Vtune 0.6 V gave, at typ and slow: tank_amp_v 0.667 and
+0.644 V, well_fwd_v 0.204 and 0.186 V, q_lag_deg 90.00 and 89.99 (started at -103.9 and -100.8),
+f_mhz 2427.1 and 2412.4, i_dd_ma 5.45 and 4.72, out_pp_v 2.56 and 2.33 V.
