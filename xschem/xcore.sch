@@ -12,10 +12,12 @@ Tank nodes TP, TN sit at 0 V DC (inductor centre tap at VSS); HEAD is fed by the
 Each PMOS sits in its own n-well (WP, WN): biased from HEAD through rhigh, driven from the other core's
 tank (CP drives the well of the device on TP, CN the one on TN) through cap_cmim Cc and series rppd Rs.
 The macro wires core I in phase (CP = QP, CN = QN) and core Q in anti-phase (CP = IN, CN = IP): Q lags I.} -20 -560 0 0 0.25 0.25 {}
-T {M1 (drain TP), M2 (drain TN): each W 64u L 0.2u, drawn as sixteen instances of 4u (2 fingers of 2u):
-the kit draws its length mismatch once an instance whatever its area; 2 nm on one whole device moved the
-quadrature by 1.1 deg, sixteen independent instances bring it to about 0.3 deg a device. Each device's eight
-instances share its own n-well (WP or WN). L 0.2u rather than 0.13u: gmb/gm 0.185 against 0.155
+T {M1 (drain TP), M2 (drain TN): each W 64u L 0.2u, 32 fingers of 2u, simulated as four instances of
+eight fingers: the kit draws its length mismatch once an instance whatever its area (2 nm on one whole
+device moved the quadrature by 1.1 deg), and four draws give about 0.55 deg a device, which overstates
+the drawn device's; sixteen instances ran the whole macro four times slower with rfmode=1 (one set of
+NQS nodes an instance). The layout draws 32 fingers; LVS and the extracted netlist group them as
+these four. Each device's instances share its own n-well (WP or WN). L 0.2u rather than 0.13u: gmb/gm 0.185 against 0.155
 (the coupling strength m = k cos(phi) gmb/gm). Every instance carries rfmode=1: its gate is a tank node.
 At 1.0 mA a device (2.0 mA a core) HEAD sits at 0.58 V in oscillation at typical, 0.63 V at slow:
 0.45 V of headroom for the head source at 1.08 V.
@@ -71,163 +73,43 @@ C {lab_pin.sym} 800 230 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 900 200 0 0 {name=CT2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 900 170 0 0 {name=l27 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 900 230 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1_1 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1_1 l=0.2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
 C {lab_pin.sym} 20 30 0 1 {name=l101 sig_type=std_logic lab=TP}
 C {lab_pin.sym} -20 0 0 0 {name=l102 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 20 -30 0 1 {name=l103 sig_type=std_logic lab=HEAD}
 C {lab_pin.sym} 20 0 0 1 {name=l104 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M2_1 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M2_1 l=0.2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
 C {lab_pin.sym} 20 -570 0 1 {name=l105 sig_type=std_logic lab=TN}
 C {lab_pin.sym} -20 -600 0 0 {name=l106 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 20 -630 0 1 {name=l107 sig_type=std_logic lab=HEAD}
 C {lab_pin.sym} 20 -600 0 1 {name=l108 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M1_2 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M1_2 l=0.2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
 C {lab_pin.sym} 220 30 0 1 {name=l109 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 180 0 0 0 {name=l110 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 220 -30 0 1 {name=l111 sig_type=std_logic lab=HEAD}
 C {lab_pin.sym} 220 0 0 1 {name=l112 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=M2_2 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=M2_2 l=0.2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
 C {lab_pin.sym} 220 -570 0 1 {name=l113 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 180 -600 0 0 {name=l114 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 220 -630 0 1 {name=l115 sig_type=std_logic lab=HEAD}
 C {lab_pin.sym} 220 -600 0 1 {name=l116 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M1_3 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M1_3 l=0.2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
 C {lab_pin.sym} 420 30 0 1 {name=l117 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 380 0 0 0 {name=l118 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 420 -30 0 1 {name=l119 sig_type=std_logic lab=HEAD}
 C {lab_pin.sym} 420 0 0 1 {name=l120 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M2_3 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M2_3 l=0.2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
 C {lab_pin.sym} 420 -570 0 1 {name=l121 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 380 -600 0 0 {name=l122 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 420 -630 0 1 {name=l123 sig_type=std_logic lab=HEAD}
 C {lab_pin.sym} 420 -600 0 1 {name=l124 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M1_4 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M1_4 l=0.2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
 C {lab_pin.sym} 620 30 0 1 {name=l125 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 580 0 0 0 {name=l126 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 620 -30 0 1 {name=l127 sig_type=std_logic lab=HEAD}
 C {lab_pin.sym} 620 0 0 1 {name=l128 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M2_4 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=M2_4 l=0.2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
 C {lab_pin.sym} 620 -570 0 1 {name=l129 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 580 -600 0 0 {name=l130 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 620 -630 0 1 {name=l131 sig_type=std_logic lab=HEAD}
 C {lab_pin.sym} 620 -600 0 1 {name=l132 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M1_5 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 820 30 0 1 {name=l133 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 780 0 0 0 {name=l134 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 820 -30 0 1 {name=l135 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 820 0 0 1 {name=l136 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M2_5 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 820 -570 0 1 {name=l137 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 780 -600 0 0 {name=l138 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 820 -630 0 1 {name=l139 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 820 -600 0 1 {name=l140 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M1_6 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 1020 30 0 1 {name=l141 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 980 0 0 0 {name=l142 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1020 -30 0 1 {name=l143 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 1020 0 0 1 {name=l144 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=M2_6 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 1020 -570 0 1 {name=l145 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 980 -600 0 0 {name=l146 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1020 -630 0 1 {name=l147 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 1020 -600 0 1 {name=l148 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M1_7 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 1220 30 0 1 {name=l149 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1180 0 0 0 {name=l150 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1220 -30 0 1 {name=l151 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 1220 0 0 1 {name=l152 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=M2_7 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 1220 -570 0 1 {name=l153 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1180 -600 0 0 {name=l154 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1220 -630 0 1 {name=l155 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 1220 -600 0 1 {name=l156 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M1_8 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 1420 30 0 1 {name=l157 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1380 0 0 0 {name=l158 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1420 -30 0 1 {name=l159 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 1420 0 0 1 {name=l160 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=M2_8 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 1420 -570 0 1 {name=l161 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1380 -600 0 0 {name=l162 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1420 -630 0 1 {name=l163 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 1420 -600 0 1 {name=l164 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M1_9 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 1620 30 0 1 {name=l165 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1580 0 0 0 {name=l166 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1620 -30 0 1 {name=l167 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 1620 0 0 1 {name=l168 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=M2_9 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 1620 -570 0 1 {name=l169 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1580 -600 0 0 {name=l170 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1620 -630 0 1 {name=l171 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 1620 -600 0 1 {name=l172 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M1_10 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 1820 30 0 1 {name=l173 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1780 0 0 0 {name=l174 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1820 -30 0 1 {name=l175 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 1820 0 0 1 {name=l176 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=M2_10 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 1820 -570 0 1 {name=l177 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1780 -600 0 0 {name=l178 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1820 -630 0 1 {name=l179 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 1820 -600 0 1 {name=l180 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M1_11 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 2020 30 0 1 {name=l181 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1980 0 0 0 {name=l182 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 2020 -30 0 1 {name=l183 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 2020 0 0 1 {name=l184 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M2_11 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 2020 -570 0 1 {name=l185 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1980 -600 0 0 {name=l186 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 2020 -630 0 1 {name=l187 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 2020 -600 0 1 {name=l188 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=M1_12 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 2220 30 0 1 {name=l189 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 2180 0 0 0 {name=l190 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 2220 -30 0 1 {name=l191 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 2220 0 0 1 {name=l192 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -600 0 0 {name=M2_12 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 2220 -570 0 1 {name=l193 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 2180 -600 0 0 {name=l194 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 2220 -630 0 1 {name=l195 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 2220 -600 0 1 {name=l196 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M1_13 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 2420 30 0 1 {name=l197 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 2380 0 0 0 {name=l198 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 2420 -30 0 1 {name=l199 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 2420 0 0 1 {name=l200 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=M2_13 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 2420 -570 0 1 {name=l201 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 2380 -600 0 0 {name=l202 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 2420 -630 0 1 {name=l203 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 2420 -600 0 1 {name=l204 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=M1_14 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 2620 30 0 1 {name=l205 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 2580 0 0 0 {name=l206 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 2620 -30 0 1 {name=l207 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 2620 0 0 1 {name=l208 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -600 0 0 {name=M2_14 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 2620 -570 0 1 {name=l209 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 2580 -600 0 0 {name=l210 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 2620 -630 0 1 {name=l211 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 2620 -600 0 1 {name=l212 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=M1_15 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 2820 30 0 1 {name=l213 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 2780 0 0 0 {name=l214 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 2820 -30 0 1 {name=l215 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 2820 0 0 1 {name=l216 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=M2_15 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 2820 -570 0 1 {name=l217 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 2780 -600 0 0 {name=l218 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 2820 -630 0 1 {name=l219 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 2820 -600 0 1 {name=l220 sig_type=std_logic lab=WN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=M1_16 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 3020 30 0 1 {name=l221 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 2980 0 0 0 {name=l222 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 3020 -30 0 1 {name=l223 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 3020 0 0 1 {name=l224 sig_type=std_logic lab=WP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -600 0 0 {name=M2_16 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
-C {lab_pin.sym} 3020 -570 0 1 {name=l225 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 2980 -600 0 0 {name=l226 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 3020 -630 0 1 {name=l227 sig_type=std_logic lab=HEAD}
-C {lab_pin.sym} 3020 -600 0 1 {name=l228 sig_type=std_logic lab=WN}
