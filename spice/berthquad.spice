@@ -11,11 +11,12 @@ XLI IP IN VSS ind_q10
 XLQ QP QN VSS ind_q10
 
 * buffers
-* The self-bias loop is closed here (FBO to FBI); benches/buf_loop.sp breaks it.
-XBIP VDD VSS IP EN_BUF OIP FBIP FBIP buffer
-XBIN VDD VSS IN EN_BUF OIN FBIN FBIN buffer
-XBQP VDD VSS QP EN_BUF OQP FBQP FBQP buffer
-XBQN VDD VSS QN EN_BUF OQN FBQN FBQN buffer
+* The self-bias loop is closed here (FBO to FBI); benches/buf_loop.sp breaks it. The first stage and
+* its bias run from EN_CORE, the outputs from EN_BUF; BN and BP tie the four bias copies together.
+XBIP VDD VSS IP EN_CORE EN_BUF OIP FBIP FBIP BN BP buffer
+XBIN VDD VSS IN EN_CORE EN_BUF OIN FBIN FBIN BN BP buffer
+XBQP VDD VSS QP EN_CORE EN_BUF OQP FBQP FBQP BN BP buffer
+XBQN VDD VSS QN EN_CORE EN_BUF OQN FBQN FBQN BN BP buffer
 
 * detector
 XDET VDD VSS IP IN QP QN IDET EN_CORE AMP_OK detector
