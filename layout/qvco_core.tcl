@@ -7,9 +7,12 @@
 set PAIR_W      2.0     ;# xcore M1_k, M2_k: 4u/0.2u ng=2
 set PAIR_L      0.2
 set PAIR_NF     32      ;# 16 instances x ng 2, one n-well a drain
-set VAR_W       2.5     ;# varactor: 5u/0.8u ng=2
-set VAR_L       0.8
-set VAR_NF      16      ;# 8 instances x ng 2 a side
+set VAR_LW      4.0     ;# varactor thin part: 16 x 4u/0.2u ng=2 a side, drawn 16 fingers of 4u (the row's width)
+set VAR_LL      0.2
+set VAR_LNF     16
+set VAR_HW      4.0     ;# varactor thick part: 8 x 12u/0.45u ng=6 sg13_hv_pmos a side, drawn 24 fingers of 4u
+set VAR_HL      0.45
+set VAR_HNF     24
 set CC_W        15.0    ;# xcore XCC1/2 cap_cmim coupling, 15 x 15 um
 set CC_ASPECT   1.5     ;# drawn 22.5 x 10 um, the same area (perimeter +0.3% of C), to keep the pair rows low
 set RS_W        2.0     ;# xcore XRS1/2 rppd series
@@ -25,10 +28,10 @@ set BANK_RL     17.0
 set BANK_RN     2       ;# drawn as two pieces in series
 set BANK_INV_W  0.5     ;# capbank XIP/XIN inverter, l 0.13
 set BANK_CF     16.8    ;# capbank XCF fixed cap_cmim, four a bank
-set HS_M3_W     8.0     ;# headsrc XM3/XM5 280u/0.2u ng=35
-set HS_M3_NF    35
-set HS_M4_W     12.0    ;# headsrc XM4/XM6 420u/0.2u ng=35
-set HS_M4_NF    35
+set HS_M3_W     8.0     ;# headsrc XM3/XM5 320u/0.2u ng=40
+set HS_M3_NF    40
+set HS_M4_W     12.0    ;# headsrc XM4/XM6 480u/0.2u ng=40
+set HS_M4_NF    40
 set HS_L        0.2
 set HS_M1_W     8.0     ;# headsrc XM1 (reference)
 set HS_M2_W     12.0    ;# headsrc XM2 (reference cascode)
@@ -170,8 +173,8 @@ proc pins {kind geo t nets} {
     set out {}
     if {[string match *mos $kind]} {
         lassign $nets D G S B
-        set sd [lsort -real -unique [lmap r [layers $geo {pdiffc ndiffc}] { expr {([lindex $r 0] + [lindex $r 2]) / 2.0} }]]
-        set dy1 [lindex [bbox [layers $geo {pdiffc ndiffc}]] 1]
+        set sd [lsort -real -unique [lmap r [layers $geo {pdiffc ndiffc hvpdiffc hvndiffc}] { expr {([lindex $r 0] + [lindex $r 2]) / 2.0} }]]
+        set dy1 [lindex [bbox [layers $geo {pdiffc ndiffc hvpdiffc hvndiffc}]] 1]
         # strips: x, net, Metal2 span
         set strips {}; set i 0
         foreach xc $sd {
@@ -233,13 +236,14 @@ proc pins {kind geo t nets} {
         lassign [tx $t $a $d] X1 Y1
         lassign [tx $t $c $b] X2 Y0
         if {$X1 > $X2} { lassign [list $X2 $X1] X1 X2 }
-        # bottom plate: Metal5 tab up at the left
-        set bx [expr {$X1 + 1.0}]
+        # bottom plate: Metal5 tab up at the outer edge (left, or right when mirrored)
+        set fl [lindex $t 5]
+        set bx [expr {$fl ? $X2 - 1.0 : $X1 + 1.0}]
         rect metal5 [expr {$bx-0.3}] [expr {$Y1-0.1}] [expr {$bx+0.3}] [expr {$Y1+$CAP_TAB}]
         stack $bx [expr {$Y1+$CAP_TAB-0.2}] 2 5
         lappend out [list $Bn $bx [expr {$Y1+$CAP_TAB}] up]
-        # top plate: TopMetal1 tab up at the right, TopVia1 onto a Metal5 island
-        set tx2 [expr {$X2 - 2.0}]
+        # top plate: TopMetal1 tab up at the inner edge, TopVia1 onto a Metal5 island
+        set tx2 [expr {$fl ? $X1 + 2.0 : $X2 - 2.0}]
         set ty [expr {$Y1 + $MX_F + 1.6}]
         lassign [bbox [layers $geo mimcapcontact]] ma mb mc md
         lassign [tx $t 0 $md] dummy MY
@@ -268,6 +272,8 @@ proc pins {kind geo t nets} {
 proc net {core n} {
     set map(I) {HEAD HEAD_I TP IP TN IN CP QP CN QN SX SI}
     set map(Q) {HEAD HEAD_Q TP QP TN QN CP IN CN IP SX SQ}
+    set map(I) [concat $map(I) {XUP XCQ_XN XUN XCQ_XP}]
+    set map(Q) [concat $map(Q) {XUP XCI_XP XUN XCI_XN}]
     if {[dict exists $map($core) $n]} { return [dict get $map($core) $n] }
     if {[regexp {^(WP|WN|XP|XN|HEAD.)} $n]} { return XC${core}_$n }
     if {[regexp {^(A|K|D)[0-9]} $n]} { return XB${core}_$n }
@@ -277,6 +283,7 @@ proc net {core n} {
 proc mosp {w l nf} { global RING_Y VIA_SD; return [list w $w l $l nf $nf guard 1 conn_gates 1 topc 0 botc 1 viagate 0 viagl 100 \
     viasrc $VIA_SD viadrn $VIA_SD set_y_to_guard $RING_Y] }
 proc pmos {w l nf nets} { return [list sg13_lv_pmos [mosp $w $l $nf] $nets] }
+proc hvpmos {w l nf nets} { return [list sg13_hv_pmos [mosp $w $l $nf] $nets] }
 proc nmos {w l nf nets} { return [list sg13_lv_nmos [mosp $w $l $nf] $nets] }
 proc cap  {s nets {o ""}} { return [list cap_cmim [list w $s l $s] $nets $o] }
 proc res  {kind w l nets} { return [list $kind [list w $w l $l bar 0 guard 0] $nets] }
@@ -306,22 +313,27 @@ proc bankbit {b} {
         [nmos $BANK_INV_W $LMIN 1 [list D$b B$b VSS VSS]] ]
 }
 
-# rows, top to bottom: {left-core devices} drawn left of the spine, mirrored right for the other core
-# (I Q / Q I: a row whose left is I is followed by one whose left is Q)
+# rows, top to bottom: {left-core devices} drawn left of the spine, mirrored right for the other core;
+# core I left in every row, so that the tank nets stay on their core's side and each is the mirror
+# image of its counterpart (IP of QP, IN of QN)
 set ROWS {}
-# pair devices with their coupling cap, series rppd and well bias; the varactor of the same tank node
-proc pairrow {tp tn cp x w} {
-    global CC_W CC_ASPECT RS_W RS_L RB_W RB_L RXN PAIR_W PAIR_L PAIR_NF VAR_W VAR_L VAR_NF
-    return [concat [list [list cap_cmim [list w [expr {$CC_W * $CC_ASPECT}] l [expr {$CC_W / $CC_ASPECT}]] [list $cp $x] ""]] \
+# pair devices with their series rppd and well bias, and the coupling cap whose top plate is this
+# tank node (another unit's: XU), so that no tank net crosses the spine; the X nets cross instead
+proc pairrow {tp tn x w xu} {
+    global CC_W CC_ASPECT RS_W RS_L RB_W RB_L RXN PAIR_W PAIR_L PAIR_NF
+    return [concat [list [list cap_cmim [list w [expr {$CC_W * $CC_ASPECT}] l [expr {$CC_W / $CC_ASPECT}]] [list $tp $xu] ""]] \
         [ress rppd $RS_W $RS_L $RXN [list $x $w]] [ress rhigh $RB_W $RB_L $RXN [list HEAD $w]] \
-        [list [pmos $PAIR_W $PAIR_L $PAIR_NF [list $tp $tn HEAD $w]] [pmos $VAR_W $VAR_L $VAR_NF [list VTUNE $tp VTUNE VTUNE]]]]
+        [list [pmos $PAIR_W $PAIR_L $PAIR_NF [list $tp $tn HEAD $w]]]]
 }
-lappend ROWS [list I [pairrow TP TN CP XP WP]]
-lappend ROWS [list Q [pairrow TN TP CN XN WN]]
+lappend ROWS [list I [pairrow TP TN XP WP XUP]]
+lappend ROWS [list I [pairrow TN TP XN WN XUN]]
+# varactors, both nodes of a core: thin, thick | thick, thin
+lappend ROWS [list I [list [pmos $VAR_LW $VAR_LL $VAR_LNF {VTUNE TP VTUNE VTUNE}] [hvpmos $VAR_HW $VAR_HL $VAR_HNF {VTUNE TP VTUNE VTUNE}] \
+    [hvpmos $VAR_HW $VAR_HL $VAR_HNF {VTUNE TN VTUNE VTUNE}] [pmos $VAR_LW $VAR_LL $VAR_LNF {VTUNE TN VTUNE VTUNE}]]]
 lappend ROWS [list I [concat [bankbit 0] [bankbit 1]]]
-lappend ROWS [list Q [bankbit 2]]
-# fixed caps: I Q | Q I along the row (flag o: the other core's)
-lappend ROWS [list I [list [cap $BANK_CF {TP VSS}] [cap $BANK_CF {TN VSS}] [cap $BANK_CF {TP VSS} o] [cap $BANK_CF {TN VSS} o]]]
+lappend ROWS [list I [bankbit 2]]
+# fixed caps: P N N P, each core on its own side
+lappend ROWS [list I [list [cap $BANK_CF {TP VSS}] [cap $BANK_CF {TN VSS}] [cap $BANK_CF {TN VSS}] [cap $BANK_CF {TP VSS}]]]
 lappend ROWS [list I [list [pmos $HS_M3_W $HS_L $HS_M3_NF {SX GO VDD VDD}] [pmos $HS_M4_W $HS_L $HS_M4_NF {HEAD CB SX VDD}]]]
 # head source reference, filter and enable: one row, drawn once (left then right of the spine)
 lappend ROWS [list - [list [list cap_cmim [list w $HS_C2 l [expr {$HS_C2 / $HS_C2N}]] {KK VSS} ""] \
@@ -368,20 +380,34 @@ foreach row $ROWS {
     }
     incr r
 }
-set SHARED {}; set PAIRS {}
+# mirror image of a net across the spine: I and Q swapped; the X nets of the coupling units that cross
+# the spine (XCI_XP in the first pair row, XCI_XN in the second) are their own images
+proc mu {n} {
+    foreach {a b} {HEAD_I HEAD_Q SI SQ IP QP IN QN XCQ_XN XCQ_XP} {
+        if {$n eq $a} { return $b }
+        if {$n eq $b} { return $a }
+    }
+    if {$n in {XCI_XP XCI_XN}} { return $n }
+    if {[regexp {^X([CB])([IQ])_(.*)$} $n -> k c rest]} { return X${k}[other $c]_$rest }
+    return $n
+}
+set SHARED {}; set PAIRS {{VDD VSS}}
 foreach N [lsort [dict keys $CHAN]] {
     if {[llength [dict get $CHAN $N]] < 2 && [lsearch $PORTS $N] < 0} continue
-    if {[regexp {^(HEAD_Q|SQ|QP|QN|X[CB]Q_.*)$} $N]} continue
-    set M ""
-    foreach {a b} {HEAD_I HEAD_Q SI SQ IP QP IN QN} { if {$N eq $a} { set M $b } }
-    if {[regexp {^X([CB])I_(.*)$} $N -> k rest]} { set M X${k}Q_$rest }
-    if {$M ne ""} { lappend PAIRS [list $N $M] } else { lappend SHARED $N }
+    if {$N in {VDD VSS}} continue
+    set M [mu $N]
+    if {$M eq $N} { lappend SHARED $N; continue }
+    # the left member first: core I's, and XCQ_XN (core Q's X net drawn left of the spine)
+    if {[regexp {^(HEAD_Q|SQ|QP|QN|X[CB]Q_.*)$} $N] && $N ne "XCQ_XN"} continue
+    if {$N eq "XCQ_XP"} continue
+    lappend PAIRS [list $N $M]
 }
-# the two tank trunks of a core apart, a head trunk between them (their coupling counts twice)
+# from the spine's middle out: shared nets, then VDD | VSS (the same width and span each side), the
+# tank trunks of a core apart with a head trunk between them (their coupling counts twice), the rest
 set PAIRS [lsort -command {apply {{a b} {
-    set o {IN 0 HEAD_I 1 IP 2}
-    set ka [expr {[dict exists $o [lindex $a 0]] ? [dict get $o [lindex $a 0]] : 3}]
-    set kb [expr {[dict exists $o [lindex $b 0]] ? [dict get $o [lindex $b 0]] : 3}]
+    set o {VDD 0 IN 1 HEAD_I 2 IP 3}
+    set ka [expr {[dict exists $o [lindex $a 0]] ? [dict get $o [lindex $a 0]] : 4}]
+    set kb [expr {[dict exists $o [lindex $b 0]] ? [dict get $o [lindex $b 0]] : 4}]
     return [expr {$ka - $kb}]
 }}} $PAIRS]
 proc wide {n} { global WIDE_NETS; return [expr {[lsearch $WIDE_NETS $n] >= 0}] }
@@ -417,28 +443,60 @@ proc tpitch {n} { global TRK_W TRK_TANK; return [expr {[wide $n] ? $TRK_TANK : $
 set TRACKS {}   ;# {net x1 x2 y w}
 set PIN {}      ;# {net x y ytrack}
 # tracks of a channel: one a net, packed left edge first into shared slots; returns the height
-proc route {pins base dir draw} {
+proc route {pins base dir draw {sym 1}} {
     global TX TRACKS PIN MX_E
-    set iv {}
+    set iv [dict create]
     foreach n [lsort -unique [lmap p $pins { lindex $p 0 }]] {
         set xs [lmap p $pins { if {[lindex $p 0] eq $n} { lindex $p 1 } else continue }]
         if {[dict exists $TX $n]} { lappend xs [dict get $TX $n] }
-        lappend iv [list $n [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+        dict set iv $n [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
     }
-    set slots {}   ;# {width end {nets}}
-    foreach v [lsort -real -index 1 $iv] {
-        lassign $v n x1 x2
+    # a mirrored row: each track spans at least its image's mirror, and shares its image's slot
+    if {$sym} {
+        set iv2 [dict create]
+        dict for {n v} $iv {
+            lassign $v a b
+            set m [mu $n]
+            if {[dict exists $iv $m]} { lassign [dict get $iv $m] c d; set a [expr {min($a,-$d)}]; set b [expr {max($b,-$c)}] }
+            # across the spine: its own image
+            if {$a < 0 && $b > 0} { set b [expr {max(-$a,$b)}]; set a [expr {-$b}] }
+            dict set iv2 $n [list $a $b]
+        }
+        set iv $iv2
+    }
+    set units {}; set seen {}
+    foreach n [lsort -command [list apply {{iv a b} { expr {[lindex [dict get $iv $a] 0] < [lindex [dict get $iv $b] 0] ? -1 : 1} }} $iv] [dict keys $iv]] {
+        if {$n in $seen} continue
+        lappend seen $n
+        set u [list [list $n {*}[dict get $iv $n]]]
+        set m [mu $n]
+        if {$sym && $m ne $n && [dict exists $iv $m]} {
+            lassign [dict get $iv $n] a b
+            if {!($a < 0 && $b > 0)} { lappend u [list $m {*}[dict get $iv $m]]; lappend seen $m }
+        }
+        lappend units $u
+    }
+    set slots {}   ;# {width {tracks}}
+    foreach u $units {
         set k 0; set done 0
         foreach s $slots {
-            lassign $s w e ns
-            if {$x1 > $e + 1.0} { lset slots $k [list [expr {max($w,[tpitch $n])}] [expr {max($e,$x2)}] [concat $ns [list $v]]]; set done 1; break }
+            lassign $s w ns
+            set ok 1
+            foreach v $u { foreach q $ns { if {[lindex $v 1] <= [lindex $q 2] + 1.0 && [lindex $v 2] >= [lindex $q 1] - 1.0} { set ok 0 } } }
+            if {$ok} {
+                foreach v $u { set w [expr {max($w,[tpitch [lindex $v 0]])}] }
+                lset slots $k [list $w [concat $ns $u]]; set done 1; break
+            }
             incr k
         }
-        if {!$done} { lappend slots [list [tpitch $n] $x2 [list $v]] }
+        if {!$done} {
+            set w 0; foreach v $u { set w [expr {max($w,[tpitch [lindex $v 0]])}] }
+            lappend slots [list $w $u]
+        }
     }
     set y $base; set sg [expr {$dir eq "up" ? 1 : -1}]
     foreach s $slots {
-        lassign $s w e ns
+        lassign $s w ns
         set yc [expr {$y + $sg*$w/2}]
         if {$draw} {
             foreach v $ns {
@@ -467,7 +525,7 @@ for {set r [expr {$nrow - 1}]} {$r >= 0} {incr r -1} {
             lassign $d kind params nets o
             set cc [expr {[string match *o* $o] ? [other $c] : $c}]
             set fy [string match *f* $o]
-            set gap [expr {$kind eq "sg13_lv_pmos" || $prev eq "sg13_lv_pmos" ? $DEV_GAP : $DEV_GAP_S}]
+            set gap [expr {[string match *pmos $kind] || [string match *pmos $prev] ? $DEV_GAP : $DEV_GAP_S}]
             set prev $kind
             if {$side eq "L"} {
                 lassign [place $kind $params [expr {$xe - $gap}] $yp 0 R $fy] geo t x2 y2
@@ -486,7 +544,8 @@ for {set r [expr {$nrow - 1}]} {$r >= 0} {incr r -1} {
     }
     set DEFER 0
     foreach q $DEFERRED { set ytop [expr {max($ytop, [lindex $q 4])}] }
-    set hd [route $pins_dn 0 dn 0]
+    set sym [expr {[lindex $row 0] ne "-"}]
+    set hd [route $pins_dn 0 dn 0 $sym]
     set y0 [expr {$ycur + $CH_GAP + $hd + $CH_GAP}]
     set dy [expr {$yp - $y0}]
     foreach i $insts { select cell [lindex $i 0]; move to [g [lindex $i 1]] [g $y0] }
@@ -495,8 +554,8 @@ for {set r [expr {$nrow - 1}]} {$r >= 0} {incr r -1} {
     set pins_dn [lmap p $pins_dn { lreplace $p 2 2 [expr {[lindex $p 2] - $dy}] }]
     set pins_up [lmap p $pins_up { lreplace $p 2 2 [expr {[lindex $p 2] - $dy}] }]
     set ytop [expr {$ytop - $dy}]
-    route $pins_dn [expr {$y0 - $CH_GAP}] dn 1
-    set hu [route $pins_up [expr {$ytop + $CH_GAP}] up 1]
+    route $pins_dn [expr {$y0 - $CH_GAP}] dn 1 $sym
+    set hu [route $pins_up [expr {$ytop + $CH_GAP}] up 1 $sym]
     set ycur [expr {$ytop + $CH_GAP + $hu}]
 }
 select clear
@@ -523,7 +582,7 @@ set YTOP [expr {$ycur + 2.0}]
 set TANK {IN IP QP QN}
 set YST [dict create]
 set k 0
-foreach n $TANK { dict set YST $n [expr {$YTOP + 1.5 + $k * 2.0}]; incr k }
+foreach n $TANK { dict set YST $n [expr {$YTOP + 1.5 + ($k == 1 || $k == 2 ? 2.0 : 0.0)}]; incr k }
 set YPIN [expr {$YTOP + 7.0}]
 dict for {n ys} $TY {
     set x [dict get $TX $n]; set w [tw $n]
