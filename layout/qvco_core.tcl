@@ -7,12 +7,12 @@
 set PAIR_W      2.0     ;# xcore M1_k, M2_k: 4u/0.2u ng=2
 set PAIR_L      0.2
 set PAIR_NF     32      ;# 16 instances x ng 2, one n-well a drain
-set VAR_LW      4.0     ;# varactor thin part: 16 x 4u/0.2u ng=2 a side, drawn 16 fingers of 4u (the row's width)
+set VAR_LW      5.0     ;# varactor thin part: 16 x 5u/0.2u ng=2 a side, drawn 16 fingers of 5u (the row's width)
 set VAR_LL      0.2
 set VAR_LNF     16
-set VAR_HW      4.0     ;# varactor thick part: 8 x 12u/0.45u ng=6 sg13_hv_pmos a side, drawn 24 fingers of 4u
+set VAR_HW      4.0     ;# varactor thick part: 8 x 14u/0.45u ng=7 sg13_hv_pmos a side, drawn 28 fingers of 4u
 set VAR_HL      0.45
-set VAR_HNF     24
+set VAR_HNF     28
 set CC_W        15.0    ;# xcore XCC1/2 cap_cmim coupling, 15 x 15 um
 set CC_ASPECT   1.5     ;# drawn 22.5 x 10 um, the same area (perimeter +0.3% of C), to keep the pair rows low
 set RS_W        2.0     ;# xcore XRS1/2 rppd series
@@ -20,14 +20,14 @@ set RS_L        8.4
 set RB_W        0.5     ;# xcore XRB1/2 rhigh well bias
 set RB_L        11.8
 set RXN         2       ;# RS and RB drawn as two pieces in series
-set BANK_C      {5.7 8.06 11.4}  ;# capbank XCA/XCB unit side, bits 0 1 2
-set BANK_NF     {5 10 20}        ;# capbank XS switch fingers, 2u/0.13u each
+set BANK_C      {6.5 9.19 13.0}  ;# capbank XCA/XCB unit side, bits 0 1 2
+set BANK_NF     {6 12 24}        ;# capbank XS switch fingers, 2u/0.13u each
 set BANK_SW_W   2.0
 set BANK_RW     0.5     ;# capbank XRA/XRB rhigh
 set BANK_RL     17.0
 set BANK_RN     2       ;# drawn as two pieces in series
 set BANK_INV_W  0.5     ;# capbank XIP/XIN inverter, l 0.13
-set BANK_CF     16.8    ;# capbank XCF fixed cap_cmim, four a bank
+set BANK_CF     14.6    ;# capbank XCF fixed cap_cmim, four a bank
 set HS_M3_W     8.0     ;# headsrc XM3/XM5 320u/0.2u ng=40
 set HS_M3_NF    40
 set HS_M4_W     12.0    ;# headsrc XM4/XM6 480u/0.2u ng=40
@@ -327,9 +327,10 @@ proc pairrow {tp tn x w xu} {
 }
 lappend ROWS [list I [pairrow TP TN XP WP XUP]]
 lappend ROWS [list I [pairrow TN TP XN WN XUN]]
-# varactors, both nodes of a core: thin, thick | thick, thin
-lappend ROWS [list I [list [pmos $VAR_LW $VAR_LL $VAR_LNF {VTUNE TP VTUNE VTUNE}] [hvpmos $VAR_HW $VAR_HL $VAR_HNF {VTUNE TP VTUNE VTUNE}] \
-    [hvpmos $VAR_HW $VAR_HL $VAR_HNF {VTUNE TN VTUNE VTUNE}] [pmos $VAR_LW $VAR_LL $VAR_LNF {VTUNE TN VTUNE VTUNE}]]]
+set PAIRROWS {0 1}
+# varactors, both nodes of a core, P's last device furthest out (its trunk is further out)
+lappend ROWS [list I [list [pmos $VAR_LW $VAR_LL $VAR_LNF {VTUNE TP VTUNE VTUNE}] [pmos $VAR_LW $VAR_LL $VAR_LNF {VTUNE TN VTUNE VTUNE}] \
+    [hvpmos $VAR_HW $VAR_HL $VAR_HNF {VTUNE TP VTUNE VTUNE}] [hvpmos $VAR_HW $VAR_HL $VAR_HNF {VTUNE TN VTUNE VTUNE}]]]
 lappend ROWS [list I [concat [bankbit 0] [bankbit 1]]]
 lappend ROWS [list I [bankbit 2]]
 # fixed caps: P N N P, each core on its own side
@@ -443,13 +444,31 @@ proc tpitch {n} { global TRK_W TRK_TANK; return [expr {[wide $n] ? $TRK_TANK : $
 set TRACKS {}   ;# {net x1 x2 y w}
 set PIN {}      ;# {net x y ytrack}
 # tracks of a channel: one a net, packed left edge first into shared slots; returns the height
-proc route {pins base dir draw {sym 1}} {
+proc route {pins base dir draw {sym 1} {pair 0}} {
     global TX TRACKS PIN MX_E
     set iv [dict create]
     foreach n [lsort -unique [lmap p $pins { lindex $p 0 }]] {
         set xs [lmap p $pins { if {[lindex $p 0] eq $n} { lindex $p 1 } else continue }]
         if {[dict exists $TX $n]} { lappend xs [dict get $TX $n] }
         dict set iv $n [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+    }
+    # the P and N tracks of a core as long as each other, the shorter drawn on outward (the pair rows:
+    # P's from a trunk further out, on the other row)
+    foreach {p n} {IP IN QP QN} {
+        set sg [expr {$p eq "IP" ? -1 : 1}]
+        set dt [expr {abs([dict get $TX $p]) - abs([dict get $TX $n])}]
+        if {$pair && [dict exists $iv $p]} {
+            lassign [dict get $iv $p] a b
+            dict set iv $p [expr {$sg < 0 ? [list [expr {$a - $dt}] $b] : [list $a [expr {$b + $dt}]]}]
+        }
+        if {[dict exists $iv $p] && [dict exists $iv $n]} {
+            set lp [expr {[lindex [dict get $iv $p] 1] - [lindex [dict get $iv $p] 0]}]
+            set ln [expr {[lindex [dict get $iv $n] 1] - [lindex [dict get $iv $n] 0]}]
+            set s [expr {$lp < $ln ? $p : $n}]
+            lassign [dict get $iv $s] a b
+            set d [expr {abs($lp - $ln)}]
+            dict set iv $s [expr {$sg < 0 ? [list [expr {$a - $d}] $b] : [list $a [expr {$b + $d}]]}]
+        }
     }
     # a mirrored row: each track spans at least its image's mirror, and shares its image's slot
     if {$sym} {
@@ -545,7 +564,8 @@ for {set r [expr {$nrow - 1}]} {$r >= 0} {incr r -1} {
     set DEFER 0
     foreach q $DEFERRED { set ytop [expr {max($ytop, [lindex $q 4])}] }
     set sym [expr {[lindex $row 0] ne "-"}]
-    set hd [route $pins_dn 0 dn 0 $sym]
+    set pr [expr {$r in $PAIRROWS}]
+    set hd [route $pins_dn 0 dn 0 $sym $pr]
     set y0 [expr {$ycur + $CH_GAP + $hd + $CH_GAP}]
     set dy [expr {$yp - $y0}]
     foreach i $insts { select cell [lindex $i 0]; move to [g [lindex $i 1]] [g $y0] }
@@ -554,8 +574,8 @@ for {set r [expr {$nrow - 1}]} {$r >= 0} {incr r -1} {
     set pins_dn [lmap p $pins_dn { lreplace $p 2 2 [expr {[lindex $p 2] - $dy}] }]
     set pins_up [lmap p $pins_up { lreplace $p 2 2 [expr {[lindex $p 2] - $dy}] }]
     set ytop [expr {$ytop - $dy}]
-    route $pins_dn [expr {$y0 - $CH_GAP}] dn 1 $sym
-    set hu [route $pins_up [expr {$ytop + $CH_GAP}] up 1 $sym]
+    route $pins_dn [expr {$y0 - $CH_GAP}] dn 1 $sym $pr
+    set hu [route $pins_up [expr {$ytop + $CH_GAP}] up 1 $sym $pr]
     set ycur [expr {$ytop + $CH_GAP + $hu}]
 }
 select clear
@@ -579,10 +599,10 @@ foreach p $PIN {
     sq via2 $x $yt $V_BOX
 }
 set YTOP [expr {$ycur + 2.0}]
-set TANK {IN IP QP QN}
+set TANK {IP IN QN QP}
 set YST [dict create]
 set k 0
-foreach n $TANK { dict set YST $n [expr {$YTOP + 1.5 + ($k == 1 || $k == 2 ? 2.0 : 0.0)}]; incr k }
+foreach n $TANK { dict set YST $n [expr {$YTOP + 1.5}] }
 set YPIN [expr {$YTOP + 7.0}]
 dict for {n ys} $TY {
     set x [dict get $TX $n]; set w [tw $n]
