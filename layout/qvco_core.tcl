@@ -14,7 +14,7 @@ set VAR_HW      4.0     ;# varactor thick part: 8 x 14u/0.45u ng=7 sg13_hv_pmos 
 set VAR_HL      0.45
 set VAR_HNF     28
 set CC_W        15.0    ;# xcore XCC1/2 cap_cmim coupling, 15 x 15 um
-set CC_ASPECT   1.5     ;# drawn 22.5 x 10 um, the same area (perimeter +0.3% of C), to keep the pair rows low
+set CC_ASPECT   2.0     ;# drawn 30 x 7.5 um, the same area (perimeter +0.7% of C), to keep the pair rows low
 set RS_W        2.0     ;# xcore XRS1/2 rppd series
 set RS_L        8.4
 set RB_W        0.5     ;# xcore XRB1/2 rhigh well bias
@@ -28,6 +28,7 @@ set BANK_RL     17.0
 set BANK_RN     2       ;# drawn as two pieces in series
 set BANK_INV_W  0.5     ;# capbank XIP/XIN inverter, l 0.13
 set BANK_CF     14.6    ;# capbank XCF fixed cap_cmim, four a bank
+set CF_ASPECT   1.25    ;# drawn 18.25 x 11.68 um, the same area, to keep the row low
 set HS_M3_W     8.0     ;# headsrc XM3/XM5 320u/0.2u ng=40
 set HS_M3_NF    40
 set HS_M4_W     12.0    ;# headsrc XM4/XM6 480u/0.2u ng=40
@@ -74,7 +75,9 @@ set TRK_TANK    0.6     ;# tank and head tracks, wide line
 set TRUNK_W     0.38    ;# Metal4 trunk in the spine
 set TRUNK_TANK  1.0
 set TRUNK_GAP   [expr {$MX_E + 0.06}]
-set TRUNK_GAP_TANK 1.2  ;# beside a tank trunk: less coupling into the tank
+set TRUNK_GAP_TANK 1.6  ;# beside a tank trunk: less coupling into the tank
+set TRK_GAP_TANK 0.8    ;# beside a tank track
+set TRK_PN      3.5     ;# P's tank tracks longer than N's: N's tracks cross the P and head trunks to their own
 set CH_GAP      0.3     ;# row edge to first track
 set PAD_V       0.4     ;# metal pad around a Via1..Via4
 set CAP_TAB     1.2     ;# cap plate edge to its bottom-plate pin
@@ -334,7 +337,9 @@ lappend ROWS [list I [list [pmos $VAR_LW $VAR_LL $VAR_LNF {VTUNE TP VTUNE VTUNE}
 lappend ROWS [list I [concat [bankbit 0] [bankbit 1]]]
 lappend ROWS [list I [bankbit 2]]
 # fixed caps: P N N P, each core on its own side
-lappend ROWS [list I [list [cap $BANK_CF {TP VSS}] [cap $BANK_CF {TN VSS}] [cap $BANK_CF {TN VSS}] [cap $BANK_CF {TP VSS}]]]
+proc capr {s a nets} { return [list cap_cmim [list w [expr {$s * $a}] l [expr {$s / $a}]] $nets ""] }
+lappend ROWS [list I [list [capr $BANK_CF $CF_ASPECT {TP VSS}] [capr $BANK_CF $CF_ASPECT {TN VSS}] \
+    [capr $BANK_CF $CF_ASPECT {TN VSS}] [capr $BANK_CF $CF_ASPECT {TP VSS}]]]
 lappend ROWS [list I [list [pmos $HS_M3_W $HS_L $HS_M3_NF {SX GO VDD VDD}] [pmos $HS_M4_W $HS_L $HS_M4_NF {HEAD CB SX VDD}]]]
 # head source reference, filter and enable: one row, drawn once (left then right of the spine)
 lappend ROWS [list - [list [list cap_cmim [list w $HS_C2 l [expr {$HS_C2 / $HS_C2N}]] {KK VSS} ""] \
@@ -445,7 +450,7 @@ set TRACKS {}   ;# {net x1 x2 y w}
 set PIN {}      ;# {net x y ytrack}
 # tracks of a channel: one a net, packed left edge first into shared slots; returns the height
 proc route {pins base dir draw {sym 1} {pair 0}} {
-    global TX TRACKS PIN MX_E
+    global TX TRACKS PIN MX_E TRK_PN
     set iv [dict create]
     foreach n [lsort -unique [lmap p $pins { lindex $p 0 }]] {
         set xs [lmap p $pins { if {[lindex $p 0] eq $n} { lindex $p 1 } else continue }]
@@ -456,7 +461,7 @@ proc route {pins base dir draw {sym 1} {pair 0}} {
     # P's from a trunk further out, on the other row)
     foreach {p n} {IP IN QP QN} {
         set sg [expr {$p eq "IP" ? -1 : 1}]
-        set dt [expr {abs([dict get $TX $p]) - abs([dict get $TX $n])}]
+        set dt [expr {abs([dict get $TX $p]) - abs([dict get $TX $n]) + $TRK_PN}]
         if {$pair && [dict exists $iv $p]} {
             lassign [dict get $iv $p] a b
             dict set iv $p [expr {$sg < 0 ? [list [expr {$a - $dt}] $b] : [list $a [expr {$b + $dt}]]}]
@@ -464,9 +469,9 @@ proc route {pins base dir draw {sym 1} {pair 0}} {
         if {[dict exists $iv $p] && [dict exists $iv $n]} {
             set lp [expr {[lindex [dict get $iv $p] 1] - [lindex [dict get $iv $p] 0]}]
             set ln [expr {[lindex [dict get $iv $n] 1] - [lindex [dict get $iv $n] 0]}]
-            set s [expr {$lp < $ln ? $p : $n}]
+            set s [expr {$lp < $ln + $TRK_PN ? $p : $n}]
             lassign [dict get $iv $s] a b
-            set d [expr {abs($lp - $ln)}]
+            set d [expr {abs($lp - $ln - $TRK_PN)}]
             dict set iv $s [expr {$sg < 0 ? [list [expr {$a - $d}] $b] : [list $a [expr {$b + $d}]]}]
         }
     }
@@ -513,9 +518,14 @@ proc route {pins base dir draw {sym 1} {pair 0}} {
             lappend slots [list $w $u]
         }
     }
+    global TANK_NETS TRK_GAP_TANK
     set y $base; set sg [expr {$dir eq "up" ? 1 : -1}]
+    set prev 0
     foreach s $slots {
         lassign $s w ns
+        set tk 0; foreach v $ns { if {[lindex $v 0] in $TANK_NETS} { set tk 1 } }
+        if {$tk || $prev} { set y [expr {$y + $sg*($TRK_GAP_TANK - $MX_E - 0.1)}] }
+        set prev $tk
         set yc [expr {$y + $sg*$w/2}]
         if {$draw} {
             foreach v $ns {
