@@ -24,14 +24,11 @@ Instances: the kit draws a length offset (about 2 nm) once an instance whatever 
 L 0.2u. Four and two draws a side, not sixteen and eight: each instance with rfmode=1 adds its own NQS
 nodes, and the whole macro ran four times slower with the finer split; fewer draws overstate the drawn
 varactor's mismatch.} -20 -420 0 0 0.2 0.2 {}
-T {CV: 20 fF, n-well of both sides to substrate and the VTUNE wire (estimate).} 400 -120 0 0 0.2 0.2 {}
+T {Drawn: wiring from the extracted core.} 400 -120 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=TP}
 C {iopin.sym} -200 -180 0 0 {name=p2 lab=TN}
 C {iopin.sym} -200 -160 0 0 {name=p3 lab=VTUNE}
 C {iopin.sym} -200 -140 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=CV model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=lcv1 sig_type=std_logic lab=VTUNE}
-C {lab_pin.sym} 400 30 0 0 {name=lcv2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPL1 l=0.2u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
 C {lab_pin.sym} 620 30 0 1 {name=l1 sig_type=std_logic lab=VTUNE}
 C {lab_pin.sym} 580 0 0 0 {name=l2 sig_type=std_logic lab=TP}

@@ -35,8 +35,9 @@ change of one Rs moved the quadrature by 0.35 deg; at 2u it is half that.
 Without it the pair locks in either sequence (a Q-leading start stayed leading in a 150 ns run);
 with it a Q-leading start turns to Q lagging (DR-1). Well swing k cos(phi) x 0.37 V = 0.24 V peak,
 under the 0.3 V forward-bias rule (DR-13).} 500 -260 0 0 0.2 0.2 {}
-T {CW1, CW2: 15 fF, n-well to substrate of each pair device (estimate, about 25u x 5u of well).
-CT1, CT2: 20 fF, tank routing wire of this core (estimate).} 500 -100 0 0 0.2 0.2 {}
+T {Drawn: the wiring and the wells' junctions come from the extracted core. Magic's extraction has no
+n-well junction to substrate; quad runs with the kit's ddnwpsub at 0.5x and 2x of the drawn wells stand
+in for it (doc/design-notes.md).} 500 -100 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=HEAD}
 C {iopin.sym} -200 -180 0 0 {name=p2 lab=TP}
 C {iopin.sym} -200 -160 0 0 {name=p3 lab=TN}
@@ -61,18 +62,6 @@ C {lab_pin.sym} 400 230 0 0 {name=l18 sig_type=std_logic lab=WP}
 C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=RS2 w=2e-6 l=8.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 170 0 0 {name=l19 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 500 230 0 0 {name=l20 sig_type=std_logic lab=WN}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 600 170 0 0 {name=l21 sig_type=std_logic lab=WP}
-C {lab_pin.sym} 600 230 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 200 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 700 170 0 0 {name=l23 sig_type=std_logic lab=WN}
-C {lab_pin.sym} 700 230 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=CT1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l25 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 800 230 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 200 0 0 {name=CT2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 170 0 0 {name=l27 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 900 230 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1_1 l=0.2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode" rfmode=1}
 C {lab_pin.sym} 20 30 0 1 {name=l101 sig_type=std_logic lab=TP}
 C {lab_pin.sym} -20 0 0 0 {name=l102 sig_type=std_logic lab=TN}
