@@ -93,6 +93,44 @@ transistor-level schematic runs unless a line says otherwise; each names the ben
   margin on the worst seed. Scratch runs of four buffers alone still gave sigma 0.9 to 1.4 deg for every
   variant tried, against the 0.4 deg budget: the margin is thin, and the buffer remains the larger share.
 
+## Buffer, split-gate first stage
+
+The buffer now has a split-gate first stage: MP1 (10u/0.13u) is self-biased from FBO through R1 as
+before, while MN1 (8u/0.26u) takes its gate from BN, the NMOS line of a constant-gm reference, through
+RN. The first stage therefore runs at a current of about 0.25 mA that does not follow VDD, so its gm,
+its Miller gain and the input capacitance stay put over the supply range. Stage 1 and the reference run
+from EN_CORE and settle while the cores start; EN_BUF only opens a NAND (MPM, MNM with MNME in series)
+that holds MID high and OUT low until the release. The reference lines BN and BP are tied across the
+four buffers. Scratch decks for the steps below were plain ngspice runs of the same kit models.
+
+- **A fixed bias current still moved the input C with VDD.** With the split-gate stage and 46 fF
+  couplings the small-signal input C stayed within 0.15 fF from 1.08 to 1.32 V, but under a 0.3 V sine
+  it moved 1.3 fF (scratch transient, typ). Cause: FBO clips at both rails, so the Miller charge through
+  the stage-1 Cgd grows with VDD whatever the bias. Fix: C1 and C1N cut to 3.8u squares (about 22 fF
+  each), which lowers the share of X's charge that reaches the tank: 0.35 fF at typ (buf_cin), against
+  1.6 fF before the redesign.
+- **The first reference lost its headroom at slow.** With MB1 and MB2 at 4u/4u and MB3, MB4 at 8u/4u,
+  BP sat at 0.27 V at 1.08 V (typ), MB2 ran in triode and the current moved 17% over the supply range.
+  Fix: PMOS 20u/2u, NMOS 4u/2u, RB about 6 kOhm: about 20 uA a branch, moving 11% from 1.08 to 1.32 V
+  (scratch .dc, typ), and BP at 0.49 V at slow.
+- **A reference in every buffer made the quadrature spread worse.** With one reference a buffer, 6 seeds
+  of four buffers (scratch stand-in of buf_mm, typ) spread the lag by sigma about 1.3 deg, and in the
+  worst seed the references alone moved it 1.5 deg (mismatch left on the reference devices only).
+  Cause: each buffer's stage-1 current follows its own reference, and that current sets the stage's
+  delay. Fix: BN and BP tied across the four buffers, so they share one bias.
+- **A second AC-coupled, self-biased stage did not pay.** Meant to cancel the offset between FBO and the
+  next trip point, it brought the lag spread to sigma 1.1 to 1.9 deg over 6 seeds (typ), moved the
+  input C by 0.96 fF with VDD (its own Miller load on FBO follows VDD and reaches X through stage 1),
+  and in its PMOS-only form (MN1 a plain current source) the chain did not toggle at slow with a
+  0.25 V tank (output 0.04 V peak-to-peak). Cause: a self-biased stage fed with a large signal centres
+  its duty cycle, not its trip point, so it cancels only about half of its offset, while it adds a
+  delay of its own. Fix: dropped; three stages as before.
+- **Quadrature spread by device (scratch, typ, 0.3 V tank, one buffer's gate offset of 5 mV).** MN1
+  0.12 deg/mV (it sets the stage-1 current, and the current sets the delay), stage-2 PMOS 0.066, NAND
+  NMOS 0.043, output PMOS 0.024, MP1 0.007 (its offset is cancelled by the self-bias). With mismatch on
+  MP1 alone (4 seeds) the lag still spread about 0.65 deg, more than its Vt (cancelled) and its 2 nm
+  length draw (0.31 deg for all four fingers together) explain; not resolved yet.
+
 ## Sequencer in the run
 - **'timestep too small' at the kit's flip-flop.** A maximum step of exactly 2 ps (or 4 ps) put a
   source's breakpoint on the step grid and left ngspice a 2.5e-24 s step. Fix: 1.99 ps, then 3.99 ps.
@@ -171,6 +209,52 @@ extracted netlist) and `signoff run signoff/qvco_core.toml --only drc` (the kit'
   1/sqrt(ts sinc^2(f ts)) so its density at 2.44 GHz stays the same (13.4 minutes, t_wake_ns 129.38,
   t_flag_ns 63.9 against 65.4: another draw of the noise). Wake bench, schematic, typical, before
   rfmode; three runs.
+
+## Core layout, second round (layout/qvco_core.tcl)
+Figures from the extracted core of each script version (`make layout`, `signoff extract
+signoff/qvco_core.toml qvco_core`), a tank node's wiring being the sum of every capacitor on it in
+build/extracted/qvco_core.spice, to ground and to other nets.
+- **Tank wiring unequal between the cores.** The first round's core gave IP / IN / QP / QN 169.9 /
+  159.3 / 172.5 / 160.0 fF: core Q's mean 1.7 fF above core I's, about 2.5 deg of quadrature error
+  at 1.5 deg a fF (schematic sensitivity).
+  Causes: the cores changed sides row by row (I Q / Q I), so each core's tank nets had pins on both
+  sides of the spine and their tracks crossed the other core's trunks; each coupling cap sat beside
+  its own pair while its top plate is the other core's tank node, so tank tracks crossed the spine;
+  a cap's pins were not mirrored with the cap; the track packer filled a channel from the left, so a
+  track and its mirror image had different neighbours; the four tank straps stood at four heights.
+  Fix: core I left and core Q right in every row, each the mirror image of the other; each coupling
+  cap beside the pair whose drain is its top plate's node (the cap's bottom-plate net crosses the
+  spine instead, drawn as its own mirror image or as a mirrored pair of trunks); cap pins mirrored;
+  a track spans at least its image's mirror and shares its image's slot; one strap height, pins in
+  the order IP IN QN QP. IP and QP, IN and QN then agree within 0.02 fF.
+- **The cores no longer interleaved.** The mirror places all of core I left of the spine and all of
+  core Q right of it, so the common-centroid pattern of the two cores (I Q / Q I) is given up, and a
+  linear gradient across the core acts between I and Q. Interleaving puts every tank net and head
+  net on both sides of the spine: it needs a second trunk a net (six more 1 um trunks with their
+  1.6 um gaps, about 3,000 um2 past the 38,450 um2 drawn here, over the 40,000 um2 budget), or tank
+  tracks that cross the spine, whose mirror images cannot share a slot. Open.
+- **P and N of a core 14 fF apart.** P's trunk lies 4.4 um further out than N's and P's devices came
+  first in each row, so P's tracks were 62 um longer. Fix: in each channel the P and N tracks are drawn
+  to the same length (the shorter one extended outward), in the pair rows P's by the trunk offset;
+  and P's tracks TRK_PN = 3.5 um longer than N's, for N's crossings of the P and head trunks (P minus
+  N: -1.8 fF at 2.0 um, +0.22 at 3.5, +1.15 at 5.5).
+- **Tank wiring eight times the estimate.** With tank tracks 0.44 um from the next track and tank
+  trunks 1.2 um from theirs, each node carried 160 fF on the resized leaves. Fix: tank tracks 0.8 um
+  from their neighbours (TRK_GAP_TANK), tank trunks 1.6 um (TRUNK_GAP_TANK): 126 to 129 fF, but
+  40,060 um2; then the coupling caps drawn 30 x 7.5 um and the fixed caps 18.25 x 11.68 um (the
+  same areas) to lower their rows: 38,453 um2. Final: 127.31 / 127.09 / 127.32 / 127.07 fF.
+- **Thick-oxide varactor.** The varactor's sg13_hv_pmos part (8 x 14u/0.45u ng 7 a side) is drawn as
+  28 fingers of 4 um and the thin part (16 x 5u/0.2u ng 2) as 16 fingers of 5 um, in a row of their
+  own (with the schematic's 2 um fingers the thick part alone would be about 49 um long a node,
+  against 26); the devices stand 2 um apart, each in its own well ring, and the kit's deck finds no
+  thick-oxide marker edge across a device (DRC clean).
+- **Extracted core's operating point failed at slow.** ngspice found no operating point for the
+  extracted core at ss, -20 C (singular matrix at the middle nodes of the bank's split rhigh pieces,
+  then gmin, source stepping and the transient op all failed); the schematic converged in 3 s.
+  Fix: rshunt = 1 TOhm in the configuration's options; the extracted op then agrees with the
+  schematic's (tank nodes 3.57 mV, HEAD_I 0.724 V).
+- **Core bench past its time.** The extracted tank devices run finger by finger as RF devices (304
+  of them); at typ 30 ns did not finish in 15 minutes. Fix: 16 ns, the swing read over 12 to 16 ns.
 
 ## Tank (rfmode=1)
 Figures in this section are from the schematic. "Scratch runs" are the whole macro (every leaf at
