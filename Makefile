@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl build main test pytest signoff pending clean layout layout-png extracted mismatch crossings
+.PHONY: all netlists rtl build main test pytest signoff pending clean layout layout-png extracted mismatch crossings wells
 
 all: main
 
@@ -46,13 +46,32 @@ build/layout/qvco_core.spice: spice/qvco_core.spice $(DRAWN:%=build/xschem/%.spi
 	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/ cparasitic /d' build/xschem/$$c.spice; done; } > $@
 
 # The extracted core that the macro's benches simulate: signoff's extraction of the drawn core, its
-# gate fingers grouped back into the schematic's instances (layout/merge_fingers.py).
+# gate fingers grouped back into the schematic's instances (layout/merge_fingers.py). It carries no
+# well junction: Magic extracts none, and signoff refuses the kit's ddnwpsub in a cell netlist
+# (signoff/pending, RV-5; `make wells` is the design run that stands in).
 extracted: build/extracted/qvco_core.merged.spice
 build/extracted/qvco_core.merged.spice: layout/merge_fingers.py build/layout/qvco_core.gds build/layout/qvco_core.spice
 	@mkdir -p $(@D)
 	signoff extract signoff/qvco_core.toml qvco_core > $(@D)/extract.log 2>&1 || { tail -20 $(@D)/extract.log; exit 1; }
 	python3 layout/merge_fingers.py build/extracted/qvco_core.spice build/layout/qvco_core.spice qvco_core > $@.tmp
 	mv $@.tmp $@
+
+# Design run for the wells' junction to substrate (outside CI; signoff refuses ddnwpsub in a cell
+# netlist): signoff's quad deck at typ, Vtune 0.6 V, no mismatch, rerun by plain ngspice with the kit's
+# ddnwpsub on the four pair wells at 0.5, 1 and 2 times their drawn area (layout/well_junctions.py).
+WELL_SCALES := 0.5 1 2
+wells: build
+	rm -rf build/sweeps/wells && mkdir -p build/sweeps/wells
+	signoff sim signoff/berthquad.toml quad --corner typ --samples 0 --at vtune=0.6 --out build/sweeps/wells/base > build/sweeps/wells/base.log 2>&1
+	set -e; base=$$(dirname $$(find build/sweeps/wells/base -name run.sp | head -1)); \
+	for x in $(WELL_SCALES); do d=build/sweeps/wells/x$$x; mkdir -p $$d; cp $$base/run.sp $$d/; \
+	  cp $$(find build/sweeps/wells/base -name .spiceinit | head -1) $$d/; \
+	  python3 layout/well_junctions.py build/layout/qvco_core.gds $$base/cells.spice $$x > $$d/cells.spice; done
+	for x in $(WELL_SCALES); do (cd build/sweeps/wells/x$$x && ngspice -b run.sp > run.log 2>&1; \
+	  python3 $(CURDIR)/benches/measure.py quad . > post.log 2>&1) & done; wait
+	for x in $(WELL_SCALES); do grep -q '^q_lag_deg' build/sweeps/wells/x$$x/post.log || { echo "wells: run x$$x gave no lag"; exit 1; }; done
+	for x in $(WELL_SCALES); do echo "well junction x$$x:"; grep -h "=" build/sweeps/wells/x$$x/post.log; \
+	  grep -h "^i_dd_ma\|^well_fwd_v" build/sweeps/wells/x$$x/run.log; done | tee build/sweeps/wells/wells.txt
 
 # xschem needs $HOME/.xschem (CI runs with an empty HOME); undo in memory lets many start at once.
 build/xschem/%.spice: xschem/%.sch

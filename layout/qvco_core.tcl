@@ -7,10 +7,10 @@
 set PAIR_W      2.0     ;# xcore M1_k, M2_k: 4u/0.2u ng=2
 set PAIR_L      0.2
 set PAIR_NF     32      ;# 16 instances x ng 2, one n-well a drain
-set VAR_LW      5.0     ;# varactor thin part: 16 x 5u/0.2u ng=2 a side, drawn 16 fingers of 5u (the row's width)
+set VAR_LW      7.5     ;# varactor thin part: 4 x 30u/0.2u ng=4 a side, drawn 16 fingers of 7.5u
 set VAR_LL      0.2
 set VAR_LNF     16
-set VAR_HW      4.0     ;# varactor thick part: 8 x 14u/0.45u ng=7 sg13_hv_pmos a side, drawn 28 fingers of 4u
+set VAR_HW      6.0     ;# varactor thick part: 2 x 84u/0.45u ng=14 sg13_hv_pmos a side, drawn 28 fingers of 6u
 set VAR_HL      0.45
 set VAR_HNF     28
 set CC_W        15.0    ;# xcore XCC1/2 cap_cmim coupling, 15 x 15 um
@@ -76,7 +76,7 @@ set TRUNK_W     0.38    ;# Metal4 trunk in the spine
 set TRUNK_TANK  1.0
 set TRUNK_GAP   [expr {$MX_E + 0.06}]
 set TRUNK_GAP_TANK 1.6  ;# beside a tank trunk: less coupling into the tank
-set TRK_GAP_TANK 0.8    ;# beside a tank track
+set TRK_GAP_TANK 0.7    ;# beside a tank track
 set TRK_PN      3.5     ;# P's tank tracks longer than N's: N's tracks cross the P and head trunks to their own
 set CH_GAP      0.3     ;# row edge to first track
 set PAD_V       0.4     ;# metal pad around a Via1..Via4
@@ -320,16 +320,22 @@ proc bankbit {b} {
 # core I left in every row, so that the tank nets stay on their core's side and each is the mirror
 # image of its counterpart (IP of QP, IN of QN)
 set ROWS {}
-# pair devices with their series rppd and well bias, and the coupling cap whose top plate is this
-# tank node (another unit's: XU), so that no tank net crosses the spine; the X nets cross instead
-proc pairrow {tp tn x w xu} {
+# pair devices with their series rppd and well bias, and a coupling cap whose top plate is one of this
+# core's tank nodes (ct) and whose bottom plate is the other core's X net (xu), so that no tank net
+# crosses the spine; the X nets cross instead. Row type M: core I left, core Q right, each side its
+# own list. The caps are placed so that every X net runs from a cap in one pair row to its rppd in the
+# other row on the other side: XCI_XP is then the mirror image of XCQ_XP and XCI_XN of XCQ_XN, so the
+# four coupling paths carry equal wiring (the coupling's phase error goes about 1 deg per fF of X-net
+# capacitance between the cores).
+proc pairrow {ct tp tn x w xu} {
     global CC_W CC_ASPECT RS_W RS_L RB_W RB_L RXN PAIR_W PAIR_L PAIR_NF
-    return [concat [list [list cap_cmim [list w [expr {$CC_W * $CC_ASPECT}] l [expr {$CC_W / $CC_ASPECT}]] [list $tp $xu] ""]] \
+    return [concat [list [list cap_cmim [list w [expr {$CC_W * $CC_ASPECT}] l [expr {$CC_W / $CC_ASPECT}]] [list $ct $xu] ""]] \
         [ress rppd $RS_W $RS_L $RXN [list $x $w]] [ress rhigh $RB_W $RB_L $RXN [list HEAD $w]] \
         [list [pmos $PAIR_W $PAIR_L $PAIR_NF [list $tp $tn HEAD $w]]]]
 }
-lappend ROWS [list I [pairrow TP TN XP WP XUP]]
-lappend ROWS [list I [pairrow TN TP XN WN XUN]]
+# row 0: IP -> XCQ_XN left, QN -> XCI_XN right; row 1: IN -> XCQ_XP left, QP -> XCI_XP right
+lappend ROWS [list M [pairrow TP TP TN XP WP XUP] [pairrow TN TP TN XP WP XUN]]
+lappend ROWS [list M [pairrow TN TN TP XN WN XUN] [pairrow TP TN TP XN WN XUP]]
 set PAIRROWS {0 1}
 # varactors, both nodes of a core, P's last device furthest out (its trunk is further out)
 lappend ROWS [list I [list [pmos $VAR_LW $VAR_LL $VAR_LNF {VTUNE TP VTUNE VTUNE}] [pmos $VAR_LW $VAR_LL $VAR_LNF {VTUNE TN VTUNE VTUNE}] \
@@ -369,6 +375,7 @@ proc dirs {kind o} {
 proc sides {row} {
     lassign $row core left right
     if {$core eq "-"} { return [list [list L I $left] [list R I $right]] }
+    if {$core eq "M"} { return [list [list L I $left] [list R Q $right]] }
     return [list [list L $core $left] [list R [other $core] $left]]
 }
 set CHAN [dict create]
@@ -386,14 +393,12 @@ foreach row $ROWS {
     }
     incr r
 }
-# mirror image of a net across the spine: I and Q swapped; the X nets of the coupling units that cross
-# the spine (XCI_XP in the first pair row, XCI_XN in the second) are their own images
+# mirror image of a net across the spine: I and Q swapped
 proc mu {n} {
-    foreach {a b} {HEAD_I HEAD_Q SI SQ IP QP IN QN XCQ_XN XCQ_XP} {
+    foreach {a b} {HEAD_I HEAD_Q SI SQ IP QP IN QN} {
         if {$n eq $a} { return $b }
         if {$n eq $b} { return $a }
     }
-    if {$n in {XCI_XP XCI_XN}} { return $n }
     if {[regexp {^X([CB])([IQ])_(.*)$} $n -> k c rest]} { return X${k}[other $c]_$rest }
     return $n
 }
@@ -403,9 +408,8 @@ foreach N [lsort [dict keys $CHAN]] {
     if {$N in {VDD VSS}} continue
     set M [mu $N]
     if {$M eq $N} { lappend SHARED $N; continue }
-    # the left member first: core I's, and XCQ_XN (core Q's X net drawn left of the spine)
-    if {[regexp {^(HEAD_Q|SQ|QP|QN|X[CB]Q_.*)$} $N] && $N ne "XCQ_XN"} continue
-    if {$N eq "XCQ_XP"} continue
+    # the left member first: core I's
+    if {[regexp {^(HEAD_Q|SQ|QP|QN|X[CB]Q_.*)$} $N]} continue
     lappend PAIRS [list $N $M]
 }
 # from the spine's middle out: shared nets, then VDD | VSS (the same width and span each side), the
@@ -456,6 +460,18 @@ proc route {pins base dir draw {sym 1} {pair 0}} {
         set xs [lmap p $pins { if {[lindex $p 0] eq $n} { lindex $p 1 } else continue }]
         if {[dict exists $TX $n]} { lappend xs [dict get $TX $n] }
         dict set iv $n [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+    }
+    # a tank net with a pin on one side only (a pair row's coupling cap on its gate net) gets its
+    # image's track too, so that each tank net carries the same tracks as its image
+    global TANK_NETS
+    if {$sym} {
+        foreach n [dict keys $iv] {
+            set m [mu $n]
+            if {$m ne $n && $n in $TANK_NETS && ![dict exists $iv $m]} {
+                lassign [dict get $iv $n] a b
+                dict set iv $m [list [expr {-$b}] [expr {-$a}]]
+            }
+        }
     }
     # the P and N tracks of a core as long as each other, the shorter drawn on outward (the pair rows:
     # P's from a trunk further out, on the other row)
@@ -517,6 +533,23 @@ proc route {pins base dir draw {sym 1} {pair 0}} {
             set w 0; foreach v $u { set w [expr {max($w,[tpitch [lindex $v 0]])}] }
             lappend slots [list $w $u]
         }
+    }
+    # an X net that crosses the spine runs between two VSS shields, so that the crossing X nets do not
+    # couple into each other and each sees the same neighbours (XCI_XP as XCQ_XP)
+    if {$sym} {
+        set sh {}
+        foreach s $slots {
+            lassign $s w ns
+            set m 0.0
+            foreach v $ns { lassign $v n x1 x2; if {[regexp {^XC[IQ]_X[PN]$} $n] && $x1 < 0 && $x2 > 0} { set m [expr {max($m, $x2, -$x1)}] } }
+            if {$m > 0} {
+                set m [expr {$m + 1.0}]
+                if {![llength $sh] || [lindex $sh end 1 0 0] ne "VSS"} { lappend sh [list [tpitch VSS] [list [list VSS -$m $m]]] }
+                lappend sh $s
+                lappend sh [list [tpitch VSS] [list [list VSS -$m $m]]]
+            } else { lappend sh $s }
+        }
+        set slots $sh
     }
     global TANK_NETS TRK_GAP_TANK
     set y $base; set sg [expr {$dir eq "up" ? 1 : -1}]
@@ -613,7 +646,7 @@ set TANK {IP IN QN QP}
 set YST [dict create]
 set k 0
 foreach n $TANK { dict set YST $n [expr {$YTOP + 1.5}] }
-set YPIN [expr {$YTOP + 7.0}]
+set YPIN [expr {$YTOP + 3.5}]
 dict for {n ys} $TY {
     set x [dict get $TX $n]; set w [tw $n]
     set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]

@@ -97,6 +97,13 @@ C {lab_pin.sym} 1120 -30 0 1 {name=l47 sig_type=std_logic lab=ENC_B}
 C {lab_pin.sym} 1080 0 0 0 {name=l48 sig_type=std_logic lab=EN_CORE}
 C {lab_pin.sym} 1120 30 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 0 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1300 -160 0 0 {name=CK model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -190 0 0 {name=l101 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 1300 -130 0 0 {name=l102 sig_type=std_logic lab=EN_CORE}
+T {CK: MIM 10u x 10u, about 150 fF: the EN_CORE edge
+kicks BN to about 0.35 V, so the reference leaves its
+zero-current state at once (MST alone: BN 0.23 V
+100 ns after EN_CORE, typ)} 1340 -180 0 0 0.2 0.2 {}
 T {MPEC, MNEC: EN_CORE inverter} 1160 -20 0 0 0.2 0.2 {}
 
 T {---- stage 1: split-gate inverter ----} -400 200 0 0 0.25 0.25 {}

@@ -30,17 +30,18 @@ mismatch.
 | where | what |
 |---|---|
 | xschem/ | the six leaf cells, one a file: xcore, varactor, capbank, headsrc, buffer, detector |
-| spice/ | upper levels: qvco_core.spice (the drawn core), berthquad.spice (the macro); ind_q10.spice, the lumped Q = 10 inductor (not a kit device) |
+| spice/ | upper levels: qvco_core.spice (the drawn core), berthquad.spice (the macro, with the tank wiring outside the core); ind_q10.spice, the lumped Q = 10 inductor (not a kit device) |
+| layout/ | qvco_core.tcl (the core, drawn by Magic from the script's constants), fixgds.py (layers Magic leaves off poly resistors), merge_fingers.py (the extracted core's fingers grouped as the schematic's instances), well_junctions.py (the pair wells' junctions for the well design run), snap.py (the layout picture) |
 | rtl/wake_seq.sv | the wake-up sequencer |
-| benches/ | plain ngspice decks, one a row's bench (quad, band, push, wake, idle, buf_loop), design benches (buf_cin, wake_noise), the shared fixture, and measure.py, the one measurement module |
-| signoff/ | berthquad.limits.toml (the locked rows, a byte-equal copy), berthquad.toml (cells and benches), pending (the open items) |
-| tests/ | pytest tests of benches/measure.py; tests/cases/ holds inputs written for them |
-| docs/ | review.md (the review table), design-notes.md (design failures, cause and fix) |
+| benches/ | plain ngspice decks: one a row's bench (quad, band, push, wake, idle, buf_loop, core), design benches (buf_cin, wake_noise, mismatch, skew, varactor_cv, load_c, buf_mm), the shared fixture; measure.py, the one measurement module; sweep_table.py, the sweeps' tables |
+| signoff/ | berthquad.limits.toml (the locked rows, a byte-equal copy), berthquad.toml (the macro: cells, benches, circuit fault), qvco_core.toml (the drawn core: DRC, LVS, extraction, area, layout fault), sweeps/ (mismatch and crossings, run outside CI), pending (the open items) |
+| tests/ | pytest tests of benches/measure.py, benches/sweep_table.py and the layout scripts; tests/cases/ holds inputs written for them; tests/faults/ the planted faults (patches applied to a copy) |
+| doc/ | design_review.rst (the review table), design-notes.md (design failures, cause and fix), mismatch.md and crossings.md (sweep records), qvco_core_layout.png |
 
 ## Tools the project needs
 
-ngspice 45 with its XSPICE code models and d_cosim (ivlng), xschem, Icarus Verilog, Python 3 with numpy
-and pytest, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command
+ngspice 45 with its XSPICE code models and d_cosim (ivlng), xschem, Icarus Verilog, Magic, Netgen,
+KLayout (with its Python module), Python 3 with numpy and pytest, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command
 (`signoff help`). signoff's last line is its verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN
 means that everything that failed is on signoff/pending.
 

@@ -256,6 +256,48 @@ build/extracted/qvco_core.spice, to ground and to other nets.
 - **Core bench past its time.** The extracted tank devices run finger by finger as RF devices (304
   of them); at typ 30 ns did not finish in 15 minutes. Fix: 16 ns, the swing read over 12 to 16 ns.
 
+## Core layout, third round: the coupling paths (layout/qvco_core.tcl)
+Figures from the extracted core (`make extracted`, the sum of every capacitor on a net in
+build/extracted/qvco_core.spice) and from 40 to 60 ns runs of the quad bench's deck at typical, code 4,
+Vtune 0.6 V (the deck signoff writes for benches/quad.sp, its tran cut short, the lag read over 5 ns
+windows); "schematic" is the drawn leaves without wiring.
+- **The balanced core locked at 35 to 40 deg, not 90.** Every run of the macro on the second-round
+  core (quad from the Q-leading start, the wake bench from noise at typ) passed through 90 deg and
+  settled near 40 deg with core Q's tank swinging 7% more than core I's; the same leaves without
+  wiring settled at 89.96 deg. Bisected on the extracted netlist: all parasitic capacitors removed,
+  92 deg and falling towards 90; only the capacitors between the four X nets (the nodes between each
+  coupling MIM and its rppd) moved to ground, 66 deg; every capacitor of the X nets to another net
+  moved to ground, 68 deg; a stiff VTUNE, the head source's bias nodes held by 10 pF, an own bias
+  line for each buffer, and the detector's inputs cut each left it at 40 to 52 deg. Cause: the X
+  nets. In the second round core I's X nets crossed the spine within a row and core Q's crossed it
+  diagonally on a pair of trunks, so they carried 35 / 38 fF (I) against 48 / 63 fF (Q), and the
+  crossing tracks lay side by side (20 fF between XCI_XN and XCQ_XN, 20 fF between XCQ_XN and
+  XCQ_XP). The coupling is as sensitive to its X nets as the tank is to its nodes: 10 fF more on
+  core Q's two X nodes alone moved the schematic's lag from 89.96 to 80.65 deg, 10 fF on all four
+  left it at 90.44. Fix: each coupling MIM placed so that every X net runs from a cap in one pair
+  row to its rppd in the other row on the other side of the spine (row 0: IP to XCQ_XN left, QN to
+  XCI_XN right; row 1: IN to XCQ_XP left, QP to XCI_XP right), which makes XCI_XP the mirror image
+  of XCQ_XP and XCI_XN of XCQ_XN; each X track that crosses the spine runs between two VSS shields;
+  a tank net whose cap puts a track in a channel where its image has none gets its image's track
+  too. X nets 61.45 / 61.24 (P) and 60.36 / 59.82 fF (N), no capacitance between them; tank nodes
+  147.46 / 147.45 (IP / QP) and 145.57 / 145.52 fF (IN / QN).
+- **The shields cost 5.6 um of height: 41,091 um2 against the 40,000 um2 budget.** Fix: the tank
+  pins' TopMetal2 strips 3.5 um shorter, tank tracks 0.7 um from their neighbours instead of 0.8 (the
+  tank wiring rose from 143.6 to 147.5 fF a node): 39,969 um2.
+- **The extracted band sat high and narrow.** Code 4 on the second-round core ran from 2460 to 2584
+  MHz (124 MHz of span) against 2356 to 2537 MHz in the schematic scratch runs. Cause: the varactor
+  was drawn with 5 um (thin) and 4 um (thick) fingers against the schematic's 2.5 and 2 um; .ac of one
+  instance at typical: the thick part with 4 um fingers swings 16% less C from Vtune 0.2 to 1.0 V.
+  Fix: the schematic now has the drawn fingers, and the varactor is 1.5 times wider (thin 120u, thick
+  168u a side, fingers of 7.5 and 6 um; the row grows in height, not width): code 4 spans 2360 to
+  2528 MHz, 168 MHz, with 39.8 MHz of margin at typical (band bench, second-round wiring).
+- **The well junction cannot ride in the extracted netlist.** Magic extracts none; the kit's model is
+  the subcircuit ddnwpsub (diodes.lib, loaded with the diode corner), but signoff refuses a cell
+  netlist that instantiates it ("Xdw_xci_wp has 2 nodes, and ddnwpsub is not defined"). The pair
+  wells are 108.0 um2 each (NWell shapes of the drawn core, layout/well_junctions.py); the design
+  run with the junction at 0.5x and 2x of that area stands in (`make wells`, below), and the item
+  stays on signoff/pending.
+
 ## Tank (rfmode=1)
 Figures in this section are from the schematic. "Scratch runs" are the whole macro (every leaf at
 transistor level, buffers and detector included) with the pair and varactor instances merged into one
