@@ -156,8 +156,10 @@ in ``doc/``.
    * - RV-9
      - The wake bench started from a failed operating point.
      - low
-     - See the wake bench.
-     - The wake run's log.
+     - The operating point now converges by ngspice's dynamic gmin stepping, with no transient
+       fallback (wake run at typ, extracted core: the log has "Dynamic gmin stepping completed"
+       and signoff prints no operating-point note).
+     - The wake run's log at every corner.
    * - RV-10
      - Tuning gain varies 4:1.
      - low
