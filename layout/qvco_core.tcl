@@ -27,8 +27,8 @@ set BANK_RW     0.5     ;# capbank XRA/XRB rhigh
 set BANK_RL     17.0
 set BANK_RN     2       ;# drawn as two pieces in series
 set BANK_INV_W  0.5     ;# capbank XIP/XIN inverter, l 0.13
-set BANK_CF     14.6    ;# capbank XCF fixed cap_cmim, four a bank
-set CF_ASPECT   1.25    ;# drawn 18.25 x 11.68 um, the same area, to keep the row low
+set BANK_CF     13.6    ;# capbank XCF fixed cap_cmim, four a bank
+set CF_ASPECT   1.25    ;# drawn 17.0 x 10.88 um, the same area, to keep the row low
 set HS_M3_W     8.0     ;# headsrc XM3/XM5 320u/0.2u ng=40
 set HS_M3_NF    40
 set HS_M4_W     12.0    ;# headsrc XM4/XM6 480u/0.2u ng=40

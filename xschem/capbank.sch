@@ -21,8 +21,8 @@ model (swnqs) forces steps of 0.05 ps on the tank and makes every transient 10 t
 while the bank's C and Q at 2.44 GHz (codes 0, 4 and 7, .ac) agree within 0.5% and 5% with rfmode=0.}} -20 -500 0 0 0.2 0.2 {}
 T {RA*, RB*: rhigh 0.5u x 17u, about 50 kOhm: bias the switch nodes with little tank loss
 (R >> 1/(w C_junction)). IP*, IN*: minimum inverters from VBOFF, leakage only.
-CF1P, CF2P, CF1N, CF2N: fixed cap_cmim 14.6u x 14.6u, 320 fF each, two a node: they set the centre of
-the band (code 4 covers 2356 to 2537 MHz at typical, 2428 MHz at Vtune 0.6 V). Two instances a node so
+CF1P, CF2P, CF1N, CF2N: fixed cap_cmim 13.6u x 13.6u, about 280 fF each, two a node: they set the
+centre of the band on the extracted core (14.6u squares put code 4 at 2382 MHz at Vtune 0.6 V, typ). Two instances a node so
 that the layout can place them in the common centroid.} -20 -340 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=TP}
 C {iopin.sym} -200 -180 0 0 {name=p2 lab=TN}
@@ -113,15 +113,15 @@ C {lab_pin.sym} 820 570 0 1 {name=l57 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 780 600 0 0 {name=l58 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 820 630 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 600 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CF1P model=cap_cmim w=14.6e-6 l=14.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CF1P model=cap_cmim w=13.6e-6 l=13.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l61 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 0 1030 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CF2P model=cap_cmim w=14.6e-6 l=14.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CF2P model=cap_cmim w=13.6e-6 l=13.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 970 0 0 {name=l63 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 100 1030 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=CF1N model=cap_cmim w=14.6e-6 l=14.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=CF1N model=cap_cmim w=13.6e-6 l=13.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 970 0 0 {name=l65 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 200 1030 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CF2N model=cap_cmim w=14.6e-6 l=14.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CF2N model=cap_cmim w=13.6e-6 l=13.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 970 0 0 {name=l67 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 300 1030 0 0 {name=l68 sig_type=std_logic lab=VSS}
