@@ -1,8 +1,9 @@
 core: qvco_core alone with its two ind_q10 and stand-in tank loads; start and steady I tank swing
-* Row core_oscillates (vi_pp) of signoff/qvco_core.toml, f_mhz printed for review; on the extracted
-* core in `signoff run`, on the schematic with --schematic. Band code 4, Vtune 0.6 V, EN high from the
-* operating point (the head source's own start-up is the wake row's, in the whole macro).
-* Prints for review vq_pp (the Q tank's swing), i_dd_ma (supply current, 20 to 30 ns) and vi_10ns.
+* ---------------------------------------------------------------------------------------------------
+* core.sp : the drawn core alone, start and steady swing
+* ---------------------------------------------------------------------------------------------------
+* row core_oscillates (vi_pp) of signoff/qvco_core.toml; vq_pp, i_dd_ma (12 to 16 ns), vi_8ns and f_mhz for review
+* band code 4, Vtune 0.6 V, EN high from the operating point (the head source start-up is the wake row's)
 .param vtune=0.6
 vdd_src  vdd  0 {vdd}
 vref_src vddr 0 {vdd}
@@ -39,26 +40,26 @@ iki in ip sin(0 3m 2.44g 0 1e9 0)
 ikq qn qp sin(0 3m 2.44g 0 1e9 90)
 .control
 save v(ip) v(in) v(qp) v(qn) i(vdd_src)
-tran 3p 30n 0 3p
+tran 3p 16n 0 3p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
-* envelope for review: I tank peak over 10 to 15 ns (vi_10ns), against the last 10 ns
+* envelope for review: I tank peak over 8 to 10 ns (vi_8ns), against the last 4 ns
 * (with the head biased from the operating point the swing settles within about 10 ns)
-meas tran vi_10ns max vi from=10n to=15n
-meas tran vi_max max vi from=20n to=30n
-meas tran vi_min min vi from=20n to=30n
-meas tran vq_max max vq from=20n to=30n
-meas tran vq_min min vq from=20n to=30n
+meas tran vi_8ns max vi from=8n to=10n
+meas tran vi_max max vi from=12n to=16n
+meas tran vi_min min vi from=12n to=16n
+meas tran vq_max max vq from=12n to=16n
+meas tran vq_min min vq from=12n to=16n
 let vi_pp = vi_max - vi_min
 let vq_pp = vq_max - vq_min
 print vi_pp vq_pp
-meas tran i_dd_avg avg i(vdd_src) from=20n to=30n
+meas tran i_dd_avg avg i(vdd_src) from=12n to=16n
 let i_dd_ma = -i_dd_avg*1e3
 print i_dd_ma
-* frequency from ten periods of the I tank after 20 ns
-meas tran t_a when vi=0 rise=1 td=20n
-meas tran t_b when vi=0 rise=11 td=20n
-let f_mhz = 10 / (t_b - t_a) / 1e6
+* frequency from eight periods of the I tank after 12 ns
+meas tran t_a when vi=0 rise=1 td=12n
+meas tran t_b when vi=0 rise=9 td=12n
+let f_mhz = 8 / (t_b - t_a) / 1e6
 print f_mhz
 .endc
 .end

@@ -116,28 +116,37 @@ in ``doc/``.
      - high
      - rfmode=1 on the pair devices, varactors and bank switches; varactor resized; current,
        detector threshold and band re-centred.
-     - ``benches/varactor_cv.sp`` (C and Q at three tunes, each corner); every row re-run.
+     - ``benches/varactor_cv.sp`` (C and Q at three tunes, each corner); every row re-run on the
+       extracted core (README, run full2: tank 0.70 to 0.74 V differential peak at Vtune 0.6 V).
    * - RV-2
      - The buffers set the quadrature spread (sigma 1.8 deg of their own at review).
      - high
-     - Buffer redesign.
-     - ``make mismatch`` (``doc/mismatch.md``); phase_error_mismatch.
+     - Buffer redesign (split-gate first stage on a shared constant-gm bias); varactor in twelve
+       independent draws a side. Over the 10 seeds (extracted core, typ) the outputs spread sigma
+       1.80 deg (tanks 1.32, buffers' share 1.26) and one seed sits 0.18 deg outside: not mended,
+       on signoff/pending with its attempts.
+     - phase_error_mismatch. ``make mismatch`` (100 seeds at typ and slow, ``doc/mismatch.md``)
+       exists but was not run on this core (signoff/pending, mismatch_100).
    * - RV-3
      - Pushing missed at typ and fast from the buffer's input C.
      - high
-     - Buffer redesign.
-     - pushing at every corner; ``benches/buf_cin.sp``.
+     - Buffer redesign: its input C now moves 0.35 fF over the supply (buf_cin, typ), but pushing
+       is 6.69 / 9.93 / 4.14 MHz/V (typ / slow / fast, extracted core): the rest follows the head
+       current. Not mended, on signoff/pending with its attempts.
+     - pushing at every corner; ``benches/buf_cin.sp``; ``benches/load_c.sp``.
    * - RV-4
      - Band coverage fails at typical transistors with bcs passives.
      - high
-     - Bank and fixed MIM re-planned for 20 MHz of margin with a spare code.
+     - Varactor 1.5 times wider, bank LSB 63 fF, fixed MIM re-sized on the extracted core: margin
+       32.0 / 34.5 / 28.9 MHz at typ / slow / fast (codes 4, 4 and 6 of 0 to 7).
      - band at every corner; ``make crossings`` (``doc/crossings.md``).
    * - RV-5
      - Magic's extraction drops the well's junction to substrate.
      - medium
-     - Rows held from 0.5x to 2x of the well's C.
-     - A design run of quad at both ends of the well C (``doc/design-notes.md``); listed on
-       signoff/pending with the reason.
+     - signoff refuses the kit's ddnwpsub in the extracted cell netlist, so the rows run without
+       the junction; the design run carries it at 0.5x, 1x and 2x of the drawn wells.
+     - ``make wells`` (quad at typ, ``doc/design-notes.md``); signoff/pending, well_junction,
+       with a reason that starts with 'tool:'.
    * - RV-6
      - Tank wiring outside the core neither drawn nor estimated.
      - medium
@@ -146,8 +155,10 @@ in ``doc/``.
    * - RV-7
      - At release all four outputs go high together for about 3 ns, and READY rises with them.
      - medium
-     - READY one clock after EN_BUF; buffer release reworked.
-     - The wake bench prints ready_margin_ns (at least 0) and all_high_ns (0).
+     - READY one clock after EN_BUF; buffer release through a NAND on EN_BUF, the first stage and
+       its bias started from EN_CORE (with a kick capacitor on the bias line).
+     - The wake bench prints ready_margin_ns (30.7 / 30.3 / 31.0 ns at typ / slow / fast) and
+       all_high_ns (0 at every corner).
    * - RV-8
      - CI would pass 30 minutes.
      - medium
@@ -163,7 +174,8 @@ in ``doc/``.
    * - RV-10
      - Tuning gain varies 4:1.
      - low
-     - Varactor C-V centred in the tune range with its resize (RV-1).
+     - Varactor C-V centred in the tune range with its resize (RV-1): code 4 at typ, 276 MHz/V from
+       Vtune 0.2 to 0.6 V and 185 MHz/V from 0.6 to 1.0 V (quad, extracted core), 1.5:1.
      - ``benches/varactor_cv.sp``; band prints the ends of each code.
    * - RV-11
      - Files open with summaries; the review table was not where the specification puts it.
@@ -174,4 +186,5 @@ in ``doc/``.
      - Pushing was read from a frequency still settling.
      - medium
      - One run over a supply staircase, the tune held through 100 ohm, each plateau's drift printed.
-     - push prints drift_max_mhz and each plateau's drift.
+     - push prints drift_max_mhz and each plateau's drift (at most 0.05 MHz, against steps of 0.2 to
+       0.6 MHz between plateaus).

@@ -14,7 +14,7 @@ mismatch.
 
 ```
    VDD ----------------------------------------------------------------------------+
-   IREF (50 uA sunk by the node) --> [headsrc: cascoded PMOS mirror x35, rsil/cmim gate filter, EN]
+   IREF (50 uA sunk by the node) --> [headsrc: cascoded PMOS mirror x40, rsil/cmim gate filter, EN]
                                         | HEAD_I              | HEAD_Q            | IDET
             QP,QN --cmim+rppd--> wells [xcore I]   IN,IP --cmim+rppd--> wells [xcore Q]
                                      IP    IN                       QP    QN
@@ -51,39 +51,53 @@ means that everything that failed is on signoff/pending.
                   # (quad bench: frequency, quadrature lag, swings, supply current)
     make test     # the test command: builds everything from source, runs pytest, then
                   # `signoff run` on each configuration in signoff/, then prints signoff/pending
+    make build    # netlists, sequencer, the drawn core (Magic), its extraction (signoff extract)
+                  # with the fingers grouped as the schematic's instances
+    make crossings, make mismatch, make wells
+                  # design runs outside CI: the specification's crossings, 100 mismatch seeds at
+                  # typ and slow, the wells' junction at 0.5x / 1x / 2x (doc/)
 
 `.ci/run` installs what the checks use (Debian and Python packages) and runs `make test`.
 
 ## Results
 
-Every figure below is from the **schematic** (the xschem leaves with estimated wire loads, transistor
-level, the lumped inductors), made by `signoff run signoff/berthquad.toml` inside `.ci/run` on a clean clone on 2026-12-24, 01:15 (the
-whole configuration, typ / slow / fast corners, 10 fixed mismatch seeds; an earlier whole run on the
-same sources gave the same figures). Nothing here comes from an extracted layout or from the model: neither exists yet. The core
-layout, the model, the sequencer's own bench, reset test and flow, the planted faults and the datasheet
-are later parts, listed on signoff/pending.
+The figures below come from `signoff run signoff/berthquad.toml` on 2026-12-24, 08:00 (run full2: the
+whole configuration, typ / slow / fast corners, 10 fixed mismatch seeds), on the sources of this landing.
+The core (qvco_core: pairs, coupling, varactors, bank, head source) is the **extracted layout** (Magic,
+capacitance only, its fingers grouped as the schematic's instances); the buffers, the detector and the
+sequencer's cells are **schematic** (not drawn), and the inductors are the lumped ind_q10. signoff
+labels every row "on the schematic" for that reason. Nothing here comes from the model: it is not
+built. The clean-clone CI run below gave the same verdict.
 
 | row | limit | typ | slow | fast | state |
 |---|---|---|---|---|---|
-| phase_error: Q lag at the outputs, code 4, Vtune 0.2 / 0.6 / 1.0 V | 87 to 93 deg | 90.00 / 90.00 / 90.00 | 89.99 / 89.98 / 89.99 | 90.00 / 90.00 / 90.00 | met |
-| phase_error_mismatch: 10 seeds, Vtune 0.6 V | 87 to 93 deg | 87.46 to 92.22 | | | met (worst seed 0.46 deg inside) |
-| band_coverage: best code's margin to 2400 and 2483.5 MHz | >= 0 MHz | 27.8 (code 6) | 42.5 (code 4) | 16.8 (code 7) | met |
-| pushing: largest neighbour slope, 1.08 to 1.32 V | <= 5 MHz/V | 5.92 | 3.44 | 9.02 | **missed**, pending |
-| wake_time: WAKE to 90% amplitude and 90 +- 5 deg | <= 300 ns | 129.1 | 134.3 | 96.0 | met |
-| function: output swing, differential pp over 2 VDD | >= 0.8 | 1.07 | 1.06 | 1.05 | met |
-| function_typ: frequency after wake, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2444.0 | (2401.0) | (2485.3) | met (typ row) |
-| supply_current: running, 1.2 V | <= 8 mA | 4.97 | (4.26) | (5.71) | met (typ row) |
-| idle_current: disabled, reference powered | <= 2 uA | | | 0.74 | met (fast row) |
-| buffer_stability: self-bias loop phase margin | >= 60 deg | 75.7 | 68.8 | 76.4 | met |
+| phase_error: Q lag at the outputs, code 4, Vtune 0.2 / 0.6 / 1.0 V | 87 to 93 deg | 89.97 / 90.21 / 90.21 | 90.11 / 90.24 / 90.42 | 89.87 / 90.18 / 90.09 | met |
+| phase_error_mismatch: 10 seeds, Vtune 0.6 V | 87 to 93 deg | 86.82 to 92.03 (sigma 1.80; tanks 1.32) | | | **missed** by 0.18 deg on one seed, pending |
+| band_coverage: best code's margin to 2400 and 2483.5 MHz | >= 0 MHz | 32.0 (code 4) | 34.5 (code 4) | 28.9 (code 6) | met |
+| pushing: largest neighbour slope, 1.08 to 1.32 V | <= 5 MHz/V | 6.69 | 9.93 | 4.14 | **missed**, pending |
+| wake_time: WAKE to 90% amplitude and 90 +- 5 deg | <= 300 ns | 125.5 | 125.9 | 94.0 | met |
+| function: output swing, differential pp over 2 VDD | >= 0.8 | 1.08 | 1.10 | 1.04 | met |
+| function_typ: frequency after wake, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2442.0 | (2428.0) | (2452.9) | met (typ row) |
+| supply_current: running, 1.2 V | <= 8 mA | 5.82 | (5.17) | (6.86) | met (typ row) |
+| idle_current: disabled, reference powered | <= 2 uA | | | 1.43 | met (fast row) |
+| buffer_stability: self-bias loop phase margin | >= 60 deg | 88.1 | 89.4 | 87.7 | met |
 | phase_noise, model_frequency, seq_* | | | | | not built, pending |
 
-Printed for review by the same run (schematic): the wells' worst forward bias 0.20 V (typ), 0.18 V
-(slow), 0.22 V (fast), under 0.3 V (DR-13); every quad run starts with Q leading by about 100 deg
-(q_lag_start_deg) and ends lagging by 90; in the wake bench t_head90_ns 64 / 71 / 55, t_flag_ns
-65 / 75 / 55 and amp_at_flag 0.90 / 0.96 / 0.84 (typ / slow / fast). Values in brackets are printed at a
-corner that the row does not hold.
+Printed for review by the same run: the tank lag (q_lag_tank_deg) 89.83 to 90.28 deg over the nine
+corner runs; the wells' worst forward bias 0.22 / 0.22 / 0.22 V (typ / slow / fast, under 0.3 V, DR-13);
+tank amplitude 0.72 / 0.70 / 0.74 V differential peak at Vtune 0.6 V; every quad run starts with Q
+leading by about 100 deg and ends lagging by 90; in the wake bench READY comes 30.7 / 30.3 / 31.0 ns
+after the outputs are valid quadrature (ready_margin_ns), no time with all four outputs high
+(all_high_ns 0), t_head90_ns 71 / 76 / 66, amp_at_flag 0.84 / 0.95 / 0.82; push prints each plateau's
+drift, at most 0.05 MHz. Values in brackets are printed at a corner that the row does not hold.
 
-Design review: docs/review.md. Design failures, cause and fix: docs/design-notes.md.
+The drawn core (`signoff run signoff/qvco_core.toml`): DRC and LVS clean, 39,805 um2 (budget 40,000),
+its own row core_oscillates (I tank differential peak-to-peak on the extracted core), the planted
+layout fault caught by LVS. Extracted tank wiring: 146.49 / 146.48 fF (IP / QP), 144.72 / 144.67 fF
+(IN / QN); X nets of the coupling 59.8 to 61.5 fF.
+
+Design review: doc/design_review.rst. Design failures, cause and fix: doc/design-notes.md. Sweeps and
+design runs: doc/crossings.md, doc/design-notes.md (wells, skew).
 
 ## CI
 

@@ -298,6 +298,18 @@ windows); "schematic" is the drawn leaves without wiring.
   run with the junction at 0.5x and 2x of that area stands in (`make wells`, below), and the item
   stays on signoff/pending.
 
+- **The tank's quadrature spread tripled on the third-round core.** 10 seeds of the quad bench at
+  typical (signoff sim, extracted core, varactor as four thin and two thick instances a side) spread
+  the tank lag sigma 2.37 deg (85.9 to 93.8) and the output lag sigma 2.9 deg (83.8 to 93.2).
+  Cause: the kit draws a 2 nm length offset once an instance whatever its size (1% of C at L
+  0.2u), and the varactor, now 1.5 times larger, carried it in six draws a side. Fix: eight thin and
+  four thick instances a side (two and seven drawn fingers each): tank lag 88.0 to 91.2 deg, outputs
+  86.98 to 92.11 deg over the same seeds (first whole sign-off run of this core). The buffers add the
+  rest (output minus tank lag -2.0 to +2.1 deg a seed); the row misses by 0.02 deg on one seed.
+- **The finer split moved the band down.** Code 4 at Vtune 0.6 V ran at 2382 MHz at typical against
+  2420 MHz with the coarser split, the same drawn core (quad bench, typ). Fix: fixed MIM 13.6u squares
+  (14.6u before): 2441 MHz.
+
 ## Tank (rfmode=1)
 Figures in this section are from the schematic. "Scratch runs" are the whole macro (every leaf at
 transistor level, buffers and detector included) with the pair and varactor instances merged into one
