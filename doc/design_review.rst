@@ -139,7 +139,8 @@ in ``doc/``.
      - high
      - Varactor 1.5 times wider, bank LSB 63 fF, fixed MIM re-sized on the extracted core: margin
        32.0 / 34.5 / 28.9 MHz at typ / slow / fast (codes 4, 4 and 6 of 0 to 7).
-     - band at every corner; ``make crossings`` (``doc/crossings.md``).
+     - band at every corner; ``make crossings`` (``doc/crossings.md``: 26.1 to 48.3 MHz; at
+       typical transistors with bcs passives the best code is the top one, signoff/pending).
    * - RV-5
      - Magic's extraction drops the well's junction to substrate.
      - medium
@@ -151,7 +152,8 @@ in ``doc/``.
      - Tank wiring outside the core neither drawn nor estimated.
      - medium
      - Per-node wire C in ``spice/berthquad.spice`` from a mirrored floorplan, detector on the axis.
-     - ``benches/skew.sp`` at +1 and -1 fF (``doc/design-notes.md``).
+     - ``benches/skew.sp`` at +1 and -1 fF: 88.57 and 91.91 deg at typ (``doc/design-notes.md``).
+       The datasheet's matching statement is not written yet (signoff/pending, datasheet).
    * - RV-7
      - At release all four outputs go high together for about 3 ns, and READY rises with them.
      - medium

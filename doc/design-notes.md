@@ -310,6 +310,29 @@ windows); "schematic" is the drawn leaves without wiring.
   2420 MHz with the coarser split, the same drawn core (quad bench, typ). Fix: fixed MIM 13.6u squares
   (14.6u before): 2441 MHz.
 
+- **I/Q wiring skew (RV-6), design run.** `signoff sim signoff/berthquad.toml skew --corner typ --at
+  skew_ff=-1,1` on the extracted core (09:00): 1 fF more on both nodes of core Q gives a lag of 91.91 deg
+  at the outputs (tanks 91.75), 1 fF more on core I 88.57 deg (tanks 88.55), against 90.21 without: about
+  1.7 deg a fF. The tank leads outside the core (7.5 fF a node in spice/berthquad.spice, a mirrored
+  floorplan) must match within about 0.3 fF a node for 0.5 deg.
+- **Core bench past its time again.** Beside the macro's sign-off run the 30 ns core bench (the
+  extracted tank devices finger by finger as RF devices) passed its 15 minutes at every corner. Fix:
+  16 ns, the swing read over 12 to 16 ns (1.455 V at typ, `signoff sim signoff/qvco_core.toml core`,
+  09:00), 25 minutes allowed.
+
+- **Well junction, design run (RV-5).** `make wells` at 09:10: quad at typ, Vtune 0.6 V, extracted
+  core with the kit's ddnwpsub on the four pair wells (108.0 um2 each drawn): lag 90.33 / 90.37 /
+  90.44 deg at 0.5x / 1x / 2x of the area (tanks 90.25 / 90.30 / 90.37), f 2437.9 / 2437.0 / 2435.9 MHz,
+  tank 0.712 / 0.707 / 0.701 V, wells' forward bias 0.18 / 0.18 / 0.17 V; without the junction (the
+  rows' netlist) 90.21 deg and 2441.2 MHz. The rows hold over the range; the band moves by 5 MHz.
+- **Crossings (doc/crossings.md, `make crossings` at 09:10).** band, buf_loop and idle at ss / 85 C /
+  1.08 V, ff / -20 C / 1.08 V and typical transistors with bcs and wcs passives: band margin 26.1 /
+  48.3 / 37.9 / 42.0 MHz, phase margin 83.7 deg or more, idle 0.09 uA or less. With bcs passives at
+  typical transistors the best code is 7, the top code: no spare code above it there (the band's
+  spare-code aim is open, signoff/pending). The first try of these runs beside the macro's sign-off
+  run passed the band bench's 20 minutes at every crossing; the band, push, wake and quad benches now
+  allow 30.
+
 ## Tank (rfmode=1)
 Figures in this section are from the schematic. "Scratch runs" are the whole macro (every leaf at
 transistor level, buffers and detector included) with the pair and varactor instances merged into one
