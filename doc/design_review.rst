@@ -164,7 +164,9 @@ in ``doc/``.
    * - RV-8
      - CI would pass 30 minutes.
      - medium
-     - Runs shortened where their resolution allows (push in one run).
+     - Runs shortened where their resolution allows (push in one run, the core bench 16 ns). Not
+       met on this landing: the extracted core's RF instances bring CI to 48.2 min (README); a quad
+       run cut from 120 to 90 ns moved the slow lag by up to 0.4 deg, so it was not cut.
      - CI wall time in the README.
    * - RV-9
      - The wake bench started from a failed operating point.

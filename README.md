@@ -67,7 +67,7 @@ The core (qvco_core: pairs, coupling, varactors, bank, head source) is the **ext
 capacitance only, its fingers grouped as the schematic's instances); the buffers, the detector and the
 sequencer's cells are **schematic** (not drawn), and the inductors are the lumped ind_q10. signoff
 labels every row "on the schematic" for that reason. Nothing here comes from the model: it is not
-built. The clean-clone CI run below gave the same verdict.
+built. The clean-clone CI run below (09:26) gave the same figures and verdict.
 
 | row | limit | typ | slow | fast | state |
 |---|---|---|---|---|---|
@@ -107,3 +107,4 @@ design runs: doc/crossings.md, doc/design-notes.md (wells, skew).
 |---|---|---|
 | 2026-12-24, first whole circuit | 1844 s (30.7 min) on 8 cores, over the 30-minute aim; the spec check takes 29 min of it | SIGNOFF OPEN (pushing and the later parts on signoff/pending) |
 | 2026-12-24, start-up noise resized | 1779 s (29.7 min) on 8 cores; spec check 29 min, lock compared | SIGNOFF OPEN (the same figures) |
+| 2026-12-24, core drawn and extracted | 2891 s (48.2 min) on 8 cores, over the 30-minute aim: the macro's spec check takes 41.5 min (the extracted core's rfmode=1 pair and varactor instances, 24 a core), qvco_core's 6 min; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (phase_error_mismatch, pushing and the later parts on signoff/pending, the same figures as the Results table); qvco_core SIGNOFF PASS |
