@@ -7,10 +7,10 @@
 set PAIR_W      2.0     ;# xcore M1_k, M2_k: 4u/0.2u ng=2
 set PAIR_L      0.2
 set PAIR_NF     32      ;# 16 instances x ng 2, one n-well a drain
-set VAR_LW      7.5     ;# varactor thin part: 4 x 30u/0.2u ng=4 a side, drawn 16 fingers of 7.5u
+set VAR_LW      7.5     ;# varactor thin part: 8 x 15u/0.2u ng=2 a side, drawn 16 fingers of 7.5u
 set VAR_LL      0.2
 set VAR_LNF     16
-set VAR_HW      6.0     ;# varactor thick part: 2 x 84u/0.45u ng=14 sg13_hv_pmos a side, drawn 28 fingers of 6u
+set VAR_HW      6.0     ;# varactor thick part: 4 x 42u/0.45u ng=7 sg13_hv_pmos a side, drawn 28 fingers of 6u
 set VAR_HL      0.45
 set VAR_HNF     28
 set CC_W        15.0    ;# xcore XCC1/2 cap_cmim coupling, 15 x 15 um

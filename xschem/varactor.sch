@@ -13,8 +13,9 @@ frequency. The two sides' 2f currents into VTUNE cancel.} -20 -520 0 0 0.25 0.25
 T {Each side is two device types in parallel, every instance with rfmode=1 (channel, gate and bulk
 resistance at 2.44 GHz). The thin-oxide sg13_lv_pmos steps at VTUNE 0.35 to 0.5 V and the thick-oxide
 sg13_hv_pmos at 0.55 to 0.8 V, so the sum's large-signal C-V (0.3 V peak swing) is centred in the
-0.2 to 1.0 V tune range. Whole macro, code 4, typ: Kvco 271 MHz/V from VTUNE 0.2 to 0.6 V and
-181 MHz/V from 0.6 to 1.0 V (340 and 85 with the thin-oxide device alone).
+0.2 to 1.0 V tune range. Whole macro, extracted core, code 4, typ (quad, sign-off run full2): Kvco
+276 MHz/V from VTUNE 0.2 to 0.6 V and 185 MHz/V from 0.6 to 1.0 V (340 and 85 with the thin-oxide
+device alone, schematic, before the resize).
 MPL1..8 (gates on TP), MNL1..8 (gates on TN): sg13_lv_pmos W 15u L 0.2u, 2 fingers of 7.5u, 120u a side.
 L 0.2u, not 0.8u: the channel's loss goes as L^2.
 MPH1..4, MNH1..4: sg13_hv_pmos W 42u L 0.45u, 7 fingers of 6u, 168u a side.

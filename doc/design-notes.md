@@ -280,7 +280,8 @@ windows); "schematic" is the drawn leaves without wiring.
   of XCQ_XP and XCI_XN of XCQ_XN; each X track that crosses the spine runs between two VSS shields;
   a tank net whose cap puts a track in a channel where its image has none gets its image's track
   too. X nets 61.45 / 61.24 (P) and 60.36 / 59.82 fF (N), no capacitance between them; tank nodes
-  147.46 / 147.45 (IP / QP) and 145.57 / 145.52 fF (IN / QN).
+  147.46 / 147.45 (IP / QP) and 145.57 / 145.52 fF (IN / QN); after the fixed MIM re-size below,
+  146.49 / 146.48 and 144.72 / 144.67 fF.
 - **The shields cost 5.6 um of height: 41,091 um2 against the 40,000 um2 budget.** Fix: the tank
   pins' TopMetal2 strips 3.5 um shorter, tank tracks 0.7 um from their neighbours instead of 0.8 (the
   tank wiring rose from 143.6 to 147.5 fF a node): 39,969 um2.
