@@ -65,7 +65,10 @@ def mismatch(out, corners, least=100):
                   f"| sigma (deg) | {tank.std(ddof=1):.2f} | {output.std(ddof=1):.2f} | {buffers.std(ddof=1):.2f} |",
                   f"| lowest (deg) | {tank.min():.2f} | {output.min():.2f} | {buffers.min():+.2f} |",
                   f"| highest (deg) | {tank.max():.2f} | {output.max():.2f} | {buffers.max():+.2f} |",
-                  "", f"Worst output error {worst:.2f} deg, {3.0 - worst:.2f} deg inside the 3 deg limit.", "",
+                  "", f"Worst output error {worst:.2f} deg, {abs(3.0 - worst):.2f} deg "
+                  f"{'inside' if worst <= 3.0 else 'outside'} the 3 deg limit; "
+                  f"{int(np.sum(np.abs(output - 90.0) > 3.0))} of {len(rows)} seeds outside 87 to 93 deg, "
+                  f"{int(np.sum(np.abs(output - 90.0) > 2.0))} outside 88 to 92 deg.", "",
                   "| seed | tank lag (deg) | output lag (deg) |", "|---|---|---|"]
         lines += [f"| {n} | {a:.2f} | {b:.2f} |" for n, a, b in rows]
         lines.append("")

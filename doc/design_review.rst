@@ -45,7 +45,8 @@ in ``doc/``.
      - high
      - Varactors, pair devices and resistors drawn as independent instances; buffers redesigned
        (RV-2).
-     - phase_error_mismatch (10 seeds); ``make mismatch``.
+     - phase_error_mismatch (10 seeds); ``make mismatch`` (100 seeds a corner): the finding
+       stands, the ten seeds read sigma 1.80 deg where the hundred read 2.85 (typ).
    * - DR-4
      - The head-source gate filter is slew-limited by IREF, so wake takes 320 to 400 ns at slow.
      - high
@@ -125,8 +126,11 @@ in ``doc/``.
        independent draws a side. Over the 10 seeds (extracted core, typ) the outputs spread sigma
        1.80 deg (tanks 1.32, buffers' share 1.26) and one seed sits 0.18 deg outside: not mended,
        on signoff/pending with its attempts.
-     - phase_error_mismatch. ``make mismatch`` (100 seeds at typ and slow, ``doc/mismatch.md``)
-       exists but was not run on this core (signoff/pending, mismatch_100).
+     - phase_error_mismatch; ``make mismatch`` (100 seeds at typ and slow, ``doc/mismatch.md``,
+       extracted core, run 2026-12-24 15:13 to 16:50): outputs sigma 2.85 / 2.76 deg (typ /
+       slow), tanks 2.52 / 2.22, buffers' share 1.25 / 1.44; 32 and 27 of 100 seeds outside
+       87 to 93 deg. Split by source in doc/design-notes.md (pairs and varactor both; the
+       threshold draw, not the length draw).
    * - RV-3
      - Pushing missed at typ and fast from the buffer's input C.
      - high

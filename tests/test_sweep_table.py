@@ -25,7 +25,7 @@ def test_mismatch_statistics_and_worst_in_both_orders(tmp_path):
     text = sweep_table.mismatch(str(tmp_path), ["typ"], least=3)
     assert "| mean (deg) | 89.67 | 90.00 | +0.33 |" in text
     assert "| sigma (deg) | 0.58 | 1.32 | 0.76 |" in text
-    assert "Worst output error 1.50 deg, 1.50 deg inside" in text
+    assert "Worst output error 1.50 deg, 1.50 deg inside the 3 deg limit; 0 of 3 seeds outside 87 to 93 deg, 0" in text
     assert text.index("| 1 | 90.00 | 91.00 |") < text.index("| 2 | 89.00 | 88.50 |")
 
 
@@ -33,6 +33,17 @@ def test_mismatch_worst_from_the_high_side(tmp_path):
     for number, output in enumerate([92.5, 89.5], 1):
         sample(tmp_path, "slow", number, 90.0, output)
     assert "Worst output error 2.50 deg" in sweep_table.mismatch(str(tmp_path), ["slow"], least=2)
+
+
+def test_mismatch_seeds_outside_the_limit_in_both_orders(tmp_path):
+    # 94.0 is 4 deg out (1 deg outside the limit), 87.5 is 2.5 deg out (inside the limit, outside 88 to 92)
+    for first, second in [(94.0, 87.5), (87.5, 94.0)]:
+        out = tmp_path / f"{first}"
+        sample(out, "typ", 1, 90.0, first)
+        sample(out, "typ", 2, 90.0, second)
+        sample(out, "typ", 3, 90.0, 90.4)
+        text = sweep_table.mismatch(str(out), ["typ"], least=3)
+        assert "Worst output error 4.00 deg, 1.00 deg outside the 3 deg limit; 1 of 3 seeds outside 87 to 93 deg, 2 outside 88 to 92 deg." in text
 
 
 def test_mismatch_orders_seeds_by_number(tmp_path):

@@ -73,6 +73,7 @@ built. The clean-clone CI run below (09:26) gave the same figures and verdict.
 |---|---|---|---|---|---|
 | phase_error: Q lag at the outputs, code 4, Vtune 0.2 / 0.6 / 1.0 V | 87 to 93 deg | 89.97 / 90.21 / 90.21 | 90.11 / 90.24 / 90.42 | 89.87 / 90.18 / 90.09 | met |
 | phase_error_mismatch: 10 seeds, Vtune 0.6 V | 87 to 93 deg | 86.82 to 92.03 (sigma 1.80; tanks 1.32) | | | **missed** by 0.18 deg on one seed, pending |
+| mismatch sweep (`make mismatch`, 100 seeds a corner, outside CI, 2026-12-24 15:13, doc/mismatch.md) | 87 to 93 deg | 84.18 to 97.93 (sigma 2.85; tanks 2.52), 32 seeds outside | 84.58 to 97.31 (sigma 2.76; tanks 2.22), 27 outside | | **missed** (design run, no locked row) |
 | band_coverage: best code's margin to 2400 and 2483.5 MHz | >= 0 MHz | 32.0 (code 4) | 34.5 (code 4) | 28.9 (code 6) | met |
 | pushing: largest neighbour slope, 1.08 to 1.32 V | <= 5 MHz/V | 6.69 | 9.93 | 4.14 | **missed**, pending |
 | wake_time: WAKE to 90% amplitude and 90 +- 5 deg | <= 300 ns | 125.5 | 125.9 | 94.0 | met |

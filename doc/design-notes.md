@@ -399,3 +399,49 @@ at each, chosen from the code step of about 40 MHz):
 The quad bench on the merged-instance netlist at Vtune 0.6 V gave, at typ and slow: tank_amp_v 0.667 and
 0.644 V, well_fwd_v 0.204 and 0.186 V, q_lag_deg 90.00 and 89.99 (started at -103.9 and -100.8),
 f_mhz 2427.1 and 2412.4, i_dd_ma 5.45 and 4.72, out_pp_v 2.56 and 2.33 V.
+
+## Quadrature spread on the extracted core, by source
+- **The ten sign-off seeds read the spread low.** `make mismatch` (2026-12-24, 15:13 to 16:50, 100
+  seeds at typ and at slow, the extracted core, benches/mismatch.sp, doc/mismatch.md): the output lag
+  spreads sigma 2.85 deg at typ (84.18 to 97.93) and 2.76 at slow (84.58 to 97.31), the tank lag 2.52
+  and 2.22, the buffers' share 1.25 and 1.44; 32 and 27 of the 100 seeds fall outside 87 to 93 deg.
+  The ten seeds of phase_error_mismatch gave sigma 1.80 (tanks 1.32), and seed 1 agrees between the
+  two benches (86.82 and 86.85 deg). Cause: the tank devices' threshold spread (below). Not mended:
+  the spread is three times the 1.0 deg aim, and the row stays on signoff/pending.
+- **`make mismatch` left no table when its row missed.** signoff sim exits non-zero on a missed row,
+  and the target stopped before writing doc/mismatch.md. Fix: the table is written whatever the
+  verdict, then the target ends with signoff's status.
+Scratch copies of the sign-off decks at typ, Vtune 0.6 V, the kit's mismatch left on one group of
+devices and turned off (mm_ok=0) on every other instance; the same seeds in each run of a group.
+
+- **Splitting the buffer's devices into their fingers did not narrow the buffers' spread.** buf_mm, 30
+  seeds: all buffer devices mismatched, sigma 1.21 deg (87.69 to 93.00); stage 1 alone (MP1, MN1, C1,
+  C1N, R1, RN) 0.89 deg; the NAND and output stage alone (MPM, MPME, MNM, MNME, MP2, MN2) 0.96 deg.
+  With MP1, MN1, MPM, MNM, MNME, MP2 and MN2 each as one instance a finger (the same total width,
+  so 2 to 6 independent length draws a device) the spread stayed at sigma 1.22 deg (86.89 to 93.31),
+  and the supply current rose from 1.68 to 1.82 mA (ng=1 junctions). Cause: the buffers' spread is set
+  by the threshold draw, which the kit scales with 1/sqrt(W L) and which a split does not average,
+  not by the 2 nm length draw. Not adopted: lowering it needs more gate area in both stages (sigma
+  falls as 1/sqrt(area)), with more input C on the tank and more current; open, with the row.
+- **The pairs spread the tank lag as much as the varactor.** Mismatch bench (benches/mismatch.sp),
+  8 seeds: the pair instances alone (four 16u/0.2u ng 8 instances a device, sixteen in all) spread
+  the tank lag sigma 1.81 deg (87.28 to 92.65), the varactor instances alone (eight thin and four
+  thick a side) sigma 1.44 deg (88.00 to 92.61); f sigma 0.39 and 0.40 MHz. Both exceed the tank
+  sigma of the ten sign-off seeds (1.32 deg, all devices mismatched): those ten seeds read low. The
+  tank share therefore needs the pairs and the varactor both: more gate area a pair device or a
+  stronger coupling (the lag error goes as the tanks' frequency difference over the coupling's
+  locking range). Not done in this round; `make mismatch` records the spread of the present core.
+- **A larger coupling capacitor does not tighten the lock.** Skew bench at typ (schematic core,
+  `--schematic`, 1 fF on both nodes of core I): Cc 15u squares, 90.00 to 88.64 deg (1.37 deg a fF);
+  Cc 21.2u squares (twice the area), 90.01 to 88.72 deg (1.28 deg a fF), f 2435.1 and 2435.3 MHz.
+  Cause: Cc is already many times the well node's capacitance, so the well follows the other tank
+  almost fully and the coupling is set by the pair's body gain, not by Cc. The lever left is the
+  tank devices' own spread.
+- **Splitting the pair instances does not narrow their spread either.** Mismatch bench, 8 seeds,
+  schematic core (`--schematic`), mismatch on the pair devices alone: four 16u ng 8 instances a
+  device, tank lag sigma 0.96 deg (87.62 to 90.49); eight 8u ng 4 instances a device, sigma 1.07 deg
+  (88.84 to 91.48). Cause: as in the buffers, the threshold draw (1/sqrt(W L)) sets the pairs'
+  share, not the per-instance length draw. The same seeds on the extracted core (pairs alone, above)
+  gave 1.81 deg: eight seeds are too few to tell the two cores apart, and the draws fall on other
+  instances there. Next: more gate area a pair device (L or W), which moves the band and the start-up
+  margin, so it is a core redesign with a new layout.
