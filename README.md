@@ -98,7 +98,7 @@ layout fault caught by LVS. Extracted tank wiring: 146.49 / 146.48 fF (IP / QP),
 (IN / QN); X nets of the coupling 59.8 to 61.5 fF.
 
 Design review: doc/design_review.rst. Design failures, cause and fix: doc/design-notes.md. Sweeps and
-design runs: doc/crossings.md, doc/design-notes.md (wells, skew).
+design runs: doc/mismatch.md, doc/crossings.md, doc/design-notes.md (wells, skew, the mismatch split by source).
 
 ## CI
 
@@ -109,3 +109,4 @@ design runs: doc/crossings.md, doc/design-notes.md (wells, skew).
 | 2026-12-24, first whole circuit | 1844 s (30.7 min) on 8 cores, over the 30-minute aim; the spec check takes 29 min of it | SIGNOFF OPEN (pushing and the later parts on signoff/pending) |
 | 2026-12-24, start-up noise resized | 1779 s (29.7 min) on 8 cores; spec check 29 min, lock compared | SIGNOFF OPEN (the same figures) |
 | 2026-12-24, core drawn and extracted | 2891 s (48.2 min) on 8 cores, over the 30-minute aim: the macro's spec check takes 41.5 min (the extracted core's rfmode=1 pair and varactor instances, 24 a core), qvco_core's 6 min; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (phase_error_mismatch, pushing and the later parts on signoff/pending, the same figures as the Results table); qvco_core SIGNOFF PASS |
+| 2026-12-24, 100-seed mismatch sweep recorded (no circuit change) | 2940 s (49.0 min) on 8 cores, over the 30-minute aim: the macro's spec check 2427 s, qvco_core's 450 s; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (8 of 19 spec rows met, the same figures as the Results table); qvco_core SIGNOFF PASS |
