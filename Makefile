@@ -87,8 +87,14 @@ main: build
 pytest:
 	python3 -m pytest -q tests
 
+# The configurations run side by side, each in its own build/signoff/NAME, so that the cores stay busy
+# through the tail of the longer one; their logs print in order once both have ended.
 signoff: build
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build/runs; pids=; \
+	for c in $(CONFIGS); do signoff run $$c > build/runs/$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for p in $$pids; do wait $$p || status=1; done; \
+	for c in $(CONFIGS); do echo "== signoff run $$c"; cat build/runs/$$(basename $$c .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

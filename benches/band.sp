@@ -22,25 +22,26 @@ let npass = 0
 
 * code search, at most three codes
 * Code 4 first, then the code its centre points to (35 MHz a code), then the better one's neighbour
-* towards the uncovered edge; each point is a 40 ns run, its frequency over the last 20 ns.
+* towards the uncovered edge; each point is a 32 ns run, its frequency over the last 20 ns (within
+* 0.12 MHz of the 40 ns run's, doc/design-notes.md).
 while npass < 3
   let tried[c] = 1
   alterparam code = $&c
   alterparam vtune = 0.2
   reset
-  tran 2p 40n 0 2p
-  meas tran ta when v(xdut.ip)=v(xdut.in) rise=50
-  meas tran tb when v(xdut.ip)=v(xdut.in) rise=90
-  let fhi[c] = 40/(tb-ta)/1e6
+  tran 2p 32n 0 2p
+  meas tran ta when v(xdut.ip)=v(xdut.in) rise=30
+  meas tran tb when v(xdut.ip)=v(xdut.in) rise=65
+  let fhi[c] = 35/(tb-ta)/1e6
   let vi_tank = v(xdut.ip) - v(xdut.in)
   set fn = band_c{$&c}_v02.txt
   wrdata $fn vi_tank
   alterparam vtune = 1.0
   reset
-  tran 2p 40n 0 2p
-  meas tran ta when v(xdut.ip)=v(xdut.in) rise=50
-  meas tran tb when v(xdut.ip)=v(xdut.in) rise=90
-  let flo[c] = 40/(tb-ta)/1e6
+  tran 2p 32n 0 2p
+  meas tran ta when v(xdut.ip)=v(xdut.in) rise=30
+  meas tran tb when v(xdut.ip)=v(xdut.in) rise=65
+  let flo[c] = 35/(tb-ta)/1e6
   let vi_tank = v(xdut.ip) - v(xdut.in)
   set fn = band_c{$&c}_v10.txt
   wrdata $fn vi_tank

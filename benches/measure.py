@@ -386,6 +386,7 @@ def quad(folder):
 
 
 BAND_LOW, BAND_HIGH = 2400.0, 2483.5
+SPARE_CODES = (1, 6)
 
 
 def _points(folder, prefix):
@@ -415,11 +416,14 @@ def cover_margin(ranges):
 
 
 def band(folder):
-    """Figures of benches/band.sp from band_c<code>_v02.txt and band_c<code>_v10.txt (tank, 40 ns runs).
+    """Figures of benches/band.sp from band_c<code>_v02.txt and band_c<code>_v10.txt (tank, 32 ns runs).
 
     cover_margin_mhz  the best code's smaller margin to the band edges 2400 and 2483.5 MHz
                       (frequency over each run's last 20 ns); negative where no code covers the band.
-    best_code         that code; f_c<code>_v<02|10>_mhz for each point run, for review."""
+    best_code         that code; f_c<code>_v<02|10>_mhz for each point run, for review.
+    spare_margin_mhz  the same over the codes 1 to 6 alone, each of which leaves a spare code on
+                      either side (RV-4); printed with spare_code where the search ran such a code
+                      (it always starts at code 4)."""
     files = _points(folder, "band_c")
     found = {}
     for key, path in files.items():
@@ -430,6 +434,10 @@ def band(folder):
     ranges = {code: (found[(code, "10")], found[(code, "02")]) for code, tune in found if tune == "02" and (code, "10") in found}
     margin, best = cover_margin(ranges)
     figures = {"cover_margin_mhz": margin, "best_code": float(best)}
+    inner = {code: pair for code, pair in ranges.items() if SPARE_CODES[0] <= code <= SPARE_CODES[1]}
+    if inner:
+        spare, spare_code = cover_margin(inner)
+        figures |= {"spare_margin_mhz": spare, "spare_code": float(spare_code)}
     figures |= {f"f_c{code}_v{tune}_mhz": value for (code, tune), value in sorted(found.items())}
     return figures
 

@@ -87,7 +87,7 @@ def crossings(out, benches, corners):
 
 
 CROSSING_BENCHES = {
-    "band": ["cover_margin_mhz", "best_code"],
+    "band": ["cover_margin_mhz", "best_code", "spare_margin_mhz", "spare_code"],
     "buf_loop": ["pm_deg", "ugf_mhz"],
     "idle": ["i_off_ua"],
 }

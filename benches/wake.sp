@@ -57,9 +57,9 @@ in_q xdut.qn xdut.qp trrandom(2 100p 0 0.922u 0)
 save v(vdd) v(clk) v(wake) v(amp_ok) v(en_core) v(en_buf) v(ready) v(timeout) i(vdd_src)
 + v(oip) v(oin) v(oqp) v(oqn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 * A round maximum step that divides the sources' breakpoints left ngspice a 2.5e-24 s step ('timestep
-* too small' at the kit's flip-flop): 7.99 ps. The run ends 227 ns after WAKE, its last 50 ns the final
-* window.
-tran 2p 260n 0 7.99p
+* too small' at the kit's flip-flop): 7.99 ps. The run ends 187 ns after WAKE, its last 50 ns the final
+* window: every figure within 0.002 of the 260 ns run, f_mhz within 0.8 MHz (doc/design-notes.md).
+tran 2p 220n 0 7.99p
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(vdd) v(clk) v(wake) v(amp_ok) v(en_core) v(en_buf) v(ready) v(timeout) i(vdd_src)

@@ -108,6 +108,38 @@ def test_band_best_code_in_both_orders(tmp_path, order):
     assert got["cover_margin_mhz"] == pytest.approx(21.5, abs=0.2)
 
 
+@pytest.mark.parametrize("order", [(6, 7), (7, 6)])
+def test_band_spare_margin_leaves_out_the_end_code(tmp_path, order):
+    # code 7 covers by 37.5 MHz, code 6 by 29.5: the best code is 7, the best with a spare is 6
+    for code in order:
+        low, high = (2342.5, 2521.0) if code == 7 else (2370.5, 2553.0)
+        band_file(tmp_path, code, "10", low)
+        band_file(tmp_path, code, "02", high)
+    got = measure.band(tmp_path)
+    assert got["best_code"] == 7
+    assert got["cover_margin_mhz"] == pytest.approx(37.5, abs=0.2)
+    assert got["spare_code"] == 6
+    assert got["spare_margin_mhz"] == pytest.approx(29.5, abs=0.2)
+
+
+def test_band_spare_margin_leaves_out_code_0(tmp_path):
+    band_file(tmp_path, 0, "02", 2540.0)    # margin 20
+    band_file(tmp_path, 0, "10", 2380.0)
+    band_file(tmp_path, 1, "02", 2500.0)    # margin 16.5
+    band_file(tmp_path, 1, "10", 2340.0)
+    got = measure.band(tmp_path)
+    assert got["best_code"] == 0
+    assert got["spare_code"] == 1
+    assert got["spare_margin_mhz"] == pytest.approx(16.5, abs=0.2)
+
+
+def test_band_no_spare_figure_without_an_inner_code(tmp_path):
+    band_file(tmp_path, 7, "02", 2540.0)
+    band_file(tmp_path, 7, "10", 2380.0)
+    got = measure.band(tmp_path)
+    assert "spare_margin_mhz" not in got and "spare_code" not in got
+
+
 def test_band_uncovered_is_negative(tmp_path):
     band_file(tmp_path, 7, "02", 2470.0)
     band_file(tmp_path, 7, "10", 2330.0)

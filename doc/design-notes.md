@@ -401,6 +401,10 @@ The quad bench on the merged-instance netlist at Vtune 0.6 V gave, at typ and sl
 f_mhz 2427.1 and 2412.4, i_dd_ma 5.45 and 4.72, out_pp_v 2.56 and 2.33 V.
 
 ## Quadrature spread on the extracted core, by source
+The entries from the buffer split on ran on scratch copies of the sign-off decks at typ, Vtune 0.6 V,
+the kit's mismatch left on one group of devices and turned off (mm_ok=0) on every other instance; the
+same seeds in each run of a group.
+
 - **The ten sign-off seeds read the spread low.** `make mismatch` (2026-12-24, 15:13 to 16:50, 100
   seeds at typ and at slow, the extracted core, benches/mismatch.sp, doc/mismatch.md): the output lag
   spreads sigma 2.85 deg at typ (84.18 to 97.93) and 2.76 at slow (84.58 to 97.31), the tank lag 2.52
@@ -411,9 +415,6 @@ f_mhz 2427.1 and 2412.4, i_dd_ma 5.45 and 4.72, out_pp_v 2.56 and 2.33 V.
 - **`make mismatch` left no table when its row missed.** signoff sim exits non-zero on a missed row,
   and the target stopped before writing doc/mismatch.md. Fix: the table is written whatever the
   verdict, then the target ends with signoff's status.
-Scratch copies of the sign-off decks at typ, Vtune 0.6 V, the kit's mismatch left on one group of
-devices and turned off (mm_ok=0) on every other instance; the same seeds in each run of a group.
-
 - **Splitting the buffer's devices into their fingers did not narrow the buffers' spread.** buf_mm, 30
   seeds: all buffer devices mismatched, sigma 1.21 deg (87.69 to 93.00); stage 1 alone (MP1, MN1, C1,
   C1N, R1, RN) 0.89 deg; the NAND and output stage alone (MPM, MPME, MNM, MNME, MP2, MN2) 0.96 deg.
