@@ -143,8 +143,12 @@ in ``doc/``.
      - high
      - Varactor 1.5 times wider, bank LSB 63 fF, fixed MIM re-sized on the extracted core: margin
        32.0 / 34.5 / 28.9 MHz at typ / slow / fast (codes 4, 4 and 6 of 0 to 7).
-     - band at every corner; ``make crossings`` (``doc/crossings.md``: 26.1 to 48.3 MHz; at
-       typical transistors with bcs passives the best code is the top one, signoff/pending).
+     - band at every corner; ``make crossings`` (``doc/crossings.md``, 2026-12-24 20:27). The band
+       bench prints spare_margin_mhz, the best margin among codes 1 to 6, each of which leaves a
+       spare code on either side: 31.9 / 34.4 / 28.8 MHz at typ / slow / fast (run klu1) and 25.9 /
+       48.3 / 29.8 / 41.9 MHz at ss_hot / ff_cold / tt_pbcs / tt_pwcs, so every corner and crossing
+       keeps 20 MHz or more with a spare code. At tt_pbcs the best code is the top one (37.8 MHz)
+       and code 6, below it, covers by 29.8 MHz.
    * - RV-5
      - Magic's extraction drops the well's junction to substrate.
      - medium
@@ -168,9 +172,12 @@ in ``doc/``.
    * - RV-8
      - CI would pass 30 minutes.
      - medium
-     - Runs shortened where their resolution allows (push in one run, the core bench 16 ns). Not
-       met on this landing: the extracted core's RF instances bring CI to 48.2 min (README); a quad
-       run cut from 120 to 90 ns moved the slow lag by up to 0.4 deg, so it was not cut.
+     - Runs shortened where their resolution allows (push in one run, the core bench 16 ns, wake
+       220 ns, band points 32 ns), the KLU solver in both configurations, and the two
+       configurations signed side by side: `make signoff` 1574 s against 2828 s, every figure
+       within 0.002 deg, 0.11 MHz of band margin and 0.17 MHz of the typ frequency
+       (``doc/design-notes.md``, Benches). quad and push were not cut: quad's seed 5 still drifts
+       at 120 ns and push's plateaus at 40 ns.
      - CI wall time in the README.
    * - RV-9
      - The wake bench started from a failed operating point.

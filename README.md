@@ -61,24 +61,27 @@ means that everything that failed is on signoff/pending.
 
 ## Results
 
-The figures below come from `signoff run signoff/berthquad.toml` on 2026-12-24, 08:00 (run full2: the
-whole configuration, typ / slow / fast corners, 10 fixed mismatch seeds), on the sources of this landing.
-The core (qvco_core: pairs, coupling, varactors, bank, head source) is the **extracted layout** (Magic,
-capacitance only, its fingers grouped as the schematic's instances); the buffers, the detector and the
-sequencer's cells are **schematic** (not drawn), and the inductors are the lumped ind_q10. signoff
-labels every row "on the schematic" for that reason. Nothing here comes from the model: it is not
-built. The clean-clone CI run below (09:26) gave the same figures and verdict.
+The figures below come from `make signoff` (both configurations side by side) on 2026-12-24, 19:57
+(run klu1: the whole configuration, typ / slow / fast corners, 10 fixed mismatch seeds, the KLU solver,
+wake 220 ns and band points 32 ns), on the sources of this landing. Against the earlier run full2
+(08:00, Sparse solver, wake 260 ns, band points 40 ns) every figure agrees within 0.002 deg, 0.002 MHz/V
+and 0.002 of the swing ratio, the band margins within 0.11 MHz and the frequency after wake within
+0.8 MHz (doc/design-notes.md, Benches). The core (qvco_core: pairs, coupling, varactors, bank, head
+source) is the **extracted layout** (Magic, capacitance only, its fingers grouped as the schematic's
+instances); the buffers, the detector and the sequencer's cells are **schematic** (not drawn), and the
+inductors are the lumped ind_q10. signoff labels every row "on the schematic" for that reason. Nothing
+here comes from the model: it is not built.
 
 | row | limit | typ | slow | fast | state |
 |---|---|---|---|---|---|
 | phase_error: Q lag at the outputs, code 4, Vtune 0.2 / 0.6 / 1.0 V | 87 to 93 deg | 89.97 / 90.21 / 90.21 | 90.11 / 90.24 / 90.42 | 89.87 / 90.18 / 90.09 | met |
 | phase_error_mismatch: 10 seeds, Vtune 0.6 V | 87 to 93 deg | 86.82 to 92.03 (sigma 1.80; tanks 1.32) | | | **missed** by 0.18 deg on one seed, pending |
 | mismatch sweep (`make mismatch`, 100 seeds a corner, outside CI, 2026-12-24 15:13, doc/mismatch.md) | 87 to 93 deg | 84.18 to 97.93 (sigma 2.85; tanks 2.52), 32 seeds outside | 84.58 to 97.31 (sigma 2.76; tanks 2.22), 27 outside | | **missed** (design run, no locked row) |
-| band_coverage: best code's margin to 2400 and 2483.5 MHz | >= 0 MHz | 32.0 (code 4) | 34.5 (code 4) | 28.9 (code 6) | met |
+| band_coverage: best code's margin to 2400 and 2483.5 MHz | >= 0 MHz | 31.9 (code 4) | 34.4 (code 4) | 28.8 (code 6) | met |
 | pushing: largest neighbour slope, 1.08 to 1.32 V | <= 5 MHz/V | 6.69 | 9.93 | 4.14 | **missed**, pending |
 | wake_time: WAKE to 90% amplitude and 90 +- 5 deg | <= 300 ns | 125.5 | 125.9 | 94.0 | met |
 | function: output swing, differential pp over 2 VDD | >= 0.8 | 1.08 | 1.10 | 1.04 | met |
-| function_typ: frequency after wake, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2442.0 | (2428.0) | (2452.9) | met (typ row) |
+| function_typ: frequency after wake, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2442.1 | (2428.8) | (2453.0) | met (typ row) |
 | supply_current: running, 1.2 V | <= 8 mA | 5.82 | (5.17) | (6.86) | met (typ row) |
 | idle_current: disabled, reference powered | <= 2 uA | | | 1.43 | met (fast row) |
 | buffer_stability: self-bias loop phase margin | >= 60 deg | 88.1 | 89.4 | 87.7 | met |
@@ -90,7 +93,8 @@ tank amplitude 0.72 / 0.70 / 0.74 V differential peak at Vtune 0.6 V; every quad
 leading by about 100 deg and ends lagging by 90; in the wake bench READY comes 30.7 / 30.3 / 31.0 ns
 after the outputs are valid quadrature (ready_margin_ns), no time with all four outputs high
 (all_high_ns 0), t_head90_ns 71 / 76 / 66, amp_at_flag 0.84 / 0.95 / 0.82; push prints each plateau's
-drift, at most 0.05 MHz. Values in brackets are printed at a corner that the row does not hold.
+drift, at most 0.05 MHz; band prints its best margin with a spare code on either side (codes 1 to 6),
+31.9 / 34.4 / 28.8 MHz, and 25.9 MHz or more at the four crossings (doc/crossings.md). Values in brackets are printed at a corner that the row does not hold.
 
 The drawn core (`signoff run signoff/qvco_core.toml`): DRC and LVS clean, 39,805 um2 (budget 40,000),
 its own row core_oscillates (I tank differential peak-to-peak on the extracted core), the planted

@@ -153,6 +153,31 @@ four buffers. Scratch decks for the steps below were plain ngspice runs of the s
   frequency moved by 2 MHz (quad bench, schematic, before rfmode, two runs). The bench now runs 120 ns
   at 4 ps: its lag lies within 0.03 deg of the 160 ns figure, and the run takes about half the time.
 
+- **CI took 48 min on the extracted core.** The macro's spec check ran 2457 s of the 2878 s (CI on
+  57acec6): 19 quad runs of 330 to 570 s, and push, band and wake runs of 610 to 1360 s, the longest
+  (wake at slow) alone at the end, while qvco_core's 371 s came after it. Cause: the extracted core's
+  rfmode=1 instances, solved by ngspice's Sparse solver, and a sequential run of the two
+  configurations. Fix, each shown to keep the figures:
+  - the KLU solver (option klu in both configurations): quad at typ, Vtune 0.6 V, the same deck, 280 s
+    against 217 s, lag, tank lag and frequency equal to 1e-4 deg and 0.01 MHz (three runs side by
+    side). reltol 1e-3 in its place ran in 188 s but moved the frequency by 1.6 MHz, so it was not
+    taken. benches/wake_noise.sp keeps the Sparse solver (KLU breaks .noise).
+  - wake 220 ns instead of 260 (the last 50 ns the final window): the CI run's waveforms cut at 220 ns
+    gave t_wake_ns, ready_margin_ns, t_head90_ns, t_flag_ns and all_high_ns equal, the swing ratio
+    within 0.0005 and the frequency within 0.8 MHz at all three corners; cut at 200 ns the frequency
+    moved by 27 MHz at slow and at 180 ns READY was not yet in the record.
+  - band points 32 ns instead of 40 (the search's crossings moved from rises 50 to 90 to 30 to 65): the
+    CI waveforms cut at 32 ns moved every point's frequency by at most 0.18 MHz and the margins by at
+    most 0.10 MHz; the points still drift by 0.1 to 0.2 MHz per 8 ns (the 10 kOhm tune filter), far
+    below the margins of 29 MHz and more.
+  - quad was not cut: cut at 100 ns its seed 5 moved by 0.91 deg (it still drifts 0.9 deg at 120 ns),
+    and push was not cut: its plateaus still drift by up to 0.05 MHz per 8 ns at 40 ns.
+  - `make signoff` runs the two configurations side by side and prints their logs in order.
+  Run klu1 (make signoff, 2026-12-24 19:57): 1574 s for both configurations (the macro's spec check
+  1560 s, qvco_core's 221 s beside it), against 2828 s; every row's figure within 0.002 deg, 0.00003
+  MHz/V of pushing and 0.0004 of the swing ratio of the CI run, band margins within 0.11 MHz,
+  frequency after wake within 0.17 MHz at typ, core_oscillates within 0.0001 V.
+
 ## Core layout (layout/qvco_core.tcl)
 Figures from the drawn core: `make layout`, `signoff extract signoff/qvco_core.toml qvco_core` (LVS,
 extracted netlist) and `signoff run signoff/qvco_core.toml --only drc` (the kit's KLayout deck).
@@ -329,8 +354,11 @@ windows); "schematic" is the drawn leaves without wiring.
 - **Crossings (doc/crossings.md, `make crossings` at 09:10).** band, buf_loop and idle at ss / 85 C /
   1.08 V, ff / -20 C / 1.08 V and typical transistors with bcs and wcs passives: band margin 26.1 /
   48.3 / 37.9 / 42.0 MHz, phase margin 83.7 deg or more, idle 0.09 uA or less. With bcs passives at
-  typical transistors the best code is 7, the top code: no spare code above it there (the band's
-  spare-code aim is open, signoff/pending). The first try of these runs beside the macro's sign-off
+  typical transistors the best code is 7, the top code: no spare code above it there. Rerun at
+  20:27 with 32 ns band points: margins 25.9 / 48.3 / 37.8 / 41.9 MHz, and the band bench now prints
+  the best margin with a spare code (codes 1 to 6): 25.9 / 48.3 / 29.8 / 41.9 MHz; at tt_pbcs code 6
+  covers by 29.8 MHz with code 7 to spare, so the aim of 20 MHz with a spare code holds at every
+  crossing (and at typ / slow / fast: 31.9 / 34.4 / 28.8 MHz, run klu1). The first try of these runs beside the macro's sign-off
   run passed the band bench's 20 minutes at every crossing; the band, push, wake and quad benches now
   allow 30.
 
