@@ -129,8 +129,9 @@ in ``doc/``.
      - phase_error_mismatch; ``make mismatch`` (100 seeds at typ and slow, ``doc/mismatch.md``,
        extracted core, run 2026-12-24 15:13 to 16:50): outputs sigma 2.85 / 2.76 deg (typ /
        slow), tanks 2.52 / 2.22, buffers' share 1.25 / 1.44; 32 and 27 of 100 seeds outside
-       87 to 93 deg. Split by source in doc/design-notes.md (pairs and varactor both; for the pairs and
-       the buffers the threshold draw, not the length draw).
+       87 to 93 deg. Split by source in doc/design-notes.md: pairs and varactor both; for the
+       buffers the threshold draw; for the pairs the tank C they carry (their share scales with
+       their width, 8 paired seeds at 12u, 16u and 24u/0.3u), so the next core has narrower pairs.
    * - RV-3
      - Pushing missed at typ and fast from the buffer's input C.
      - high

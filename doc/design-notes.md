@@ -459,7 +459,8 @@ same seeds in each run of a group.
   sigma of the ten sign-off seeds (1.32 deg, all devices mismatched): those ten seeds read low. The
   tank share therefore needs the pairs and the varactor both: more gate area a pair device or a
   stronger coupling (the lag error goes as the tanks' frequency difference over the coupling's
-  locking range). Not done in this round; `make mismatch` records the spread of the present core.
+  locking range; both levers are overturned by the entries below). Not done in this round; `make
+  mismatch` records the spread of the present core.
 - **A larger coupling capacitor does not tighten the lock.** Skew bench at typ (schematic core,
   `--schematic`, 1 fF on both nodes of core I): Cc 15u squares, 90.00 to 88.64 deg (1.37 deg a fF);
   Cc 21.2u squares (twice the area), 90.01 to 88.72 deg (1.28 deg a fF), f 2435.1 and 2435.3 MHz.
@@ -473,4 +474,23 @@ same seeds in each run of a group.
   share, not the per-instance length draw. The same seeds on the extracted core (pairs alone, above)
   gave 1.81 deg: eight seeds are too few to tell the two cores apart, and the draws fall on other
   instances there. Next: more gate area a pair device (L or W), which moves the band and the start-up
-  margin, so it is a core redesign with a new layout.
+  margin, so it is a core redesign with a new layout (overturned by the next entry).
+- **More gate area made the pairs' spread worse, less made it better.** Mismatch bench, the same 8
+  seeds, schematic core, mismatch on the pair instances alone, four instances of ng 8 a device each
+  time (so each seed draws the same normal values): 16u/0.2u an instance (as built) tank lag sigma
+  0.96 deg; 24u/0.3u (2.25 times the area) sigma 1.52 deg, f 2271 MHz, tank 0.52 V; 12u/0.2u (0.75
+  times) sigma 0.73 deg, f 2474 MHz, tank 0.62 V. Seed by seed the deviations from 90 deg keep their
+  sign and scale with the pairs' width: 1.5 to 1.9 times at 24u/0.3u, about 0.75 times at 12u.
+  Cause: the kit draws each instance's length with a fixed 2 nm sigma, so an instance's C moves by
+  Cox W x 2 nm whatever its L, and the threshold draw shrinks only as 1/sqrt(W L) while the pair's C,
+  a large part of the tank, grows as W L: the tank's mismatched C grows with the pair. The pairs'
+  share falls with less pair width, limited by the start-up margin (small-signal loop gain 1.9 at
+  16u), and the same holds for the varactor's width at a given tuning C. Not adopted in this round:
+  12u alone takes the pairs from about 1.8 to 1.4 deg on the extracted core (scaled), the outputs
+  from about 2.85 to 2.6 deg, far from the 1.0 deg aim, and moves the band by 40 MHz; the next core
+  round takes pair width out together with the varactor's and the buffers' shares.
+- **A smaller coupling phase does not tighten the lock.** Skew bench at typ, schematic core, 1 fF on
+  both nodes of core I: Rs 8.4u long (lag about 40 deg, as built) 90.00 to 88.64 deg (1.37 deg a fF);
+  Rs 4.7u (about 25 deg) 90.00 to 88.58 deg (1.42 deg a fF), f 2437 MHz, and pairs of 24u/0.3u 90.00
+  to 88.59 deg (1.42 deg a fF), f 2271 MHz. The lock's strength is the pair's body gain, which
+  neither moves: the tanks' mismatched C has to fall instead.
