@@ -489,6 +489,20 @@ same seeds in each run of a group.
   12u alone takes the pairs from about 1.8 to 1.4 deg on the extracted core (scaled), the outputs
   from about 2.85 to 2.6 deg, far from the 1.0 deg aim, and moves the band by 40 MHz; the next core
   round takes pair width out together with the varactor's and the buffers' shares.
+- **The length draw, not the threshold draw, sets the tanks' share.** Skew bench at typ with no skew,
+  schematic core, mismatch off, one instance of core I moved by one sigma of one draw at a time
+  (2026-12-24 21:05): a pair instance (16u/0.2u ng 8) 2 nm longer moved the tank lag from 90.00 to
+  89.68 deg (-0.32), its threshold by 1.23 mV (2.2 mV um / sqrt(16 x 0.2), as a gate offset) to
+  90.04 (+0.03); a thin varactor instance (15u/0.2u ng 2) 2 nm longer to 89.78 (-0.22), its
+  threshold by 1.27 mV to 90.03 (+0.03). Over the sixteen pair instances that gives sigma
+  4 x 0.32 = 1.28 deg, and over the 32 thin varactor instances 1.26 deg (the thick ones not run),
+  beside the 0.96 (pairs, schematic) and 1.44 deg (varactor, extracted) of the seeded runs. Cause:
+  the kit draws the 2 nm once an instance, whatever its fingers, so an instance's C moves by
+  Cox W x 2 nm; the spread falls as one over the square root of the number of instances at a given
+  width. The drawn pair device has 32 fingers grouped as 4 instances: each finger as its own
+  instance would take the pairs' share to about 0.45 deg, at about four times the run time of every
+  bench (one set of NQS nodes an instance). The buffers' split (above) is the one case where the
+  threshold draw was found to set the share.
 - **A smaller coupling phase does not tighten the lock.** Skew bench at typ, schematic core, 1 fF on
   both nodes of core I: Rs 8.4u long (lag about 40 deg, as built) 90.00 to 88.64 deg (1.37 deg a fF);
   Rs 4.7u (about 25 deg) 90.00 to 88.58 deg (1.42 deg a fF), f 2437 MHz, and pairs of 24u/0.3u 90.00
