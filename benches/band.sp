@@ -23,7 +23,7 @@ let npass = 0
 * code search, at most three codes
 * Code 4 first, then the code its centre points to (35 MHz a code), then the better one's neighbour
 * towards the uncovered edge; each point is a 32 ns run, its frequency over the last 20 ns (within
-* 0.12 MHz of the 40 ns run's, doc/design-notes.md).
+* 0.2 MHz of the 40 ns run's, the margins within 0.11 MHz, doc/design-notes.md).
 while npass < 3
   let tried[c] = 1
   alterparam code = $&c
