@@ -55,6 +55,17 @@ transistor-level schematic runs unless a line says otherwise; each names the ben
   bench's sink. The NMOS at the pin cuts the branch in sleep, the pin rests at VSS and draws nothing
   (DR-6's intent); the deviation from the plan is listed in docs/review.md.
 
+- **The head current follows the supply (pushing).** DC run of the head source leaf alone (schematic,
+  2026-12-24 20:05, plain ngspice, HEAD_I and HEAD_Q held at 0.58 V, IREF from the bench's 50 uA
+  mirror, VDD 1.08 to 1.32 V): HEAD_I rises from 1.943 to 2.056 mA at tt / 27 C (5.8%), 1.911 to
+  2.025 at ss / 85 C, 1.977 to 2.095 at ff / -20 C; the output device M3 sits at 0.144 to 0.153 V of
+  Vsd, the edge of saturation, while the cascode takes the rest of the step. With M1, M3, M5 and M2,
+  M4, M6 at 0.4u instead of 0.2u the rise is the same (1.920 to 2.030 mA at tt), and at 0.2u / 0.4u
+  (mirror / cascode) 1.940 to 2.048. Cause: M3's output resistance near triode, which the cascode
+  multiplies only by its own gain; the 0.45 V of headroom at 1.08 V and slow leaves M3 no more Vsd.
+  Not mended: a cascode whose gate is regulated (an amplifier holding M3's drain) is the next step,
+  recorded with the pushing row on signoff/pending.
+
 ## Detector
 - **AMP_OK never rose, even at 0.35 V.** The built-in offset (0.12 V) was larger than what the
   rectifier gives (0.08 V at 0.2 V peak, 0.18 V at 0.35 V). Fix: offset about 50 mV, level shift 0.17 V;
@@ -176,7 +187,10 @@ four buffers. Scratch decks for the steps below were plain ngspice runs of the s
   Run klu1 (make signoff, 2026-12-24 19:57): 1574 s for both configurations (the macro's spec check
   1560 s, qvco_core's 221 s beside it), against 2828 s; every row's figure within 0.002 deg, 0.00003
   MHz/V of pushing and 0.0004 of the swing ratio of the CI run, band margins within 0.11 MHz,
-  frequency after wake within 0.17 MHz at typ, core_oscillates within 0.0001 V.
+  frequency after wake within 0.17 MHz at typ, core_oscillates within 0.0001 V. The clean-clone CI
+  (21:07) took 1798 s, its spec check 1757 s: signoff starts the runs in the rows' order (quad's
+  19 first, then band, push and wake, eight at a time; the benches' order in the configuration does
+  not change it), so the wake runs, 11 to 14 min each, begin about 900 s in and end last.
 
 ## Core layout (layout/qvco_core.tcl)
 Figures from the drawn core: `make layout`, `signoff extract signoff/qvco_core.toml qvco_core` (LVS,
