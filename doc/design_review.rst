@@ -130,8 +130,10 @@ in ``doc/``.
        extracted core, run 2026-12-24 15:13 to 16:50): outputs sigma 2.85 / 2.76 deg (typ /
        slow), tanks 2.52 / 2.22, buffers' share 1.25 / 1.44; 32 and 27 of 100 seeds outside
        87 to 93 deg. Split by source in doc/design-notes.md: pairs and varactor both; for the
-       buffers the threshold draw; for the pairs the tank C they carry (their share scales with
-       their width, 8 paired seeds at 12u, 16u and 24u/0.3u), so the next core has narrower pairs.
+       buffers the threshold draw; for the pairs and the varactor the kit's 2 nm length draw an
+       instance (one-sigma runs: 0.32 and 0.22 deg an instance against 0.03 from the threshold),
+       so their share scales with their width (8 paired seeds at 12u, 16u and 24u/0.3u) and falls
+       with more instances a device; not yet built, on signoff/pending.
    * - RV-3
      - Pushing missed at typ and fast from the buffer's input C.
      - high
@@ -175,7 +177,8 @@ in ``doc/``.
      - medium
      - Runs shortened where their resolution allows (push in one run, the core bench 16 ns, wake
        220 ns, band points 32 ns), the KLU solver in both configurations, and the two
-       configurations signed side by side: `make signoff` 1574 s against 2828 s, every figure
+       configurations signed side by side: `make signoff` 1574 s against 2828 s (clean-clone CI
+       1798 s and 1623 s, README), every figure
        within 0.002 deg, 0.11 MHz of band margin and 0.17 MHz of the typ frequency
        (``doc/design-notes.md``, Benches). quad and push were not cut: quad's seed 5 still drifts
        at 120 ns and push's plateaus at 40 ns.
