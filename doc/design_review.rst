@@ -10,7 +10,10 @@ berthquad design review
 
 The plan was reviewed before any circuit existed (DR-1 to DR-13), its wake-up sequencing and pushing
 sweep were reviewed again on the first netlists (R2-1, R2-2), and the first whole circuit was reviewed
-on its schematic sign-off (RV-1 to RV-12). Each finding is listed below with the case that showed it,
+on its schematic sign-off (RV-1 to RV-12). The drawn and extracted core was reviewed with the plan
+for the next round (RC-1 to RC-7); RC-5 and RC-6 are closed here, and RC-1 to RC-4 and RC-7 belong to
+the round that redraws the core with a common centroid and closes the quadrature spread and pushing,
+so their rows name the run that will cover them and stay open in ``signoff/pending``. Each finding is listed below with the case that showed it,
 its severity, the fix or the reason for none, and the test or run that covers it. Runs named quad,
 band, push, wake, idle and buf_loop are the benches of ``signoff/berthquad.toml``, run by
 ``signoff run`` in CI at the typ, slow and fast corners; their figures are in the README's table.
@@ -88,8 +91,8 @@ in ``doc/``.
      - The wake budget left out the release register.
      - medium
      - en_buf from the second synchroniser stage and the state, with no third register.
-     - wake_time with WAKE at the worst clock phase. The sequencer's own bench is not built
-       (signoff/pending).
+     - wake_time with WAKE at the worst clock phase; seq_tb (seq_bench row) checks en_buf within
+       two clock edges of amp_ok against its reference model.
    * - DR-12
      - Signed figures fail rows that hold a lone max.
      - medium
@@ -105,8 +108,8 @@ in ``doc/``.
      - high
      - Both synchroniser stages and the release register cleared in sleep and at the edge that
        enters it.
-     - Not yet covered by a test: the sequencer's self-checking bench is not built
-       (signoff/pending, seq_bench).
+     - seq_tb's directed cases (seq_bench row): a one-clock WAKE gap after a run, with AMP_OK kept
+       high and with it falling; the buffers must not be released from the last run's flag.
    * - R2-2
      - Pushing from the two end supplies can hide a steep slope between them.
      - medium
@@ -207,3 +210,58 @@ in ``doc/``.
      - One run over a supply staircase, the tune held through 100 ohm, each plateau's drift printed.
      - push prints drift_max_mhz and each plateau's drift (at most 0.05 MHz, against steps of 0.2 to
        0.6 MHz between plateaus).
+   * - RC-1
+     - The quadrature budget left out the MIM floor (the kit draws cap_cmim at 1%/sqrt(area) once an
+       instance: about 0.29 fF a node for the fixed caps, 0.5 deg) and the head mirror, whose output
+       devices are one instance each (one 2 nm length draw moves one core's current 1%).
+     - high
+     - Open: belongs to the next round (head mirror as independent finger groups, pairs and varactor
+       within the rest of the 1.0 deg budget). The model prints the sensitivity sum by instance kind
+       (``model.quad_sigma_deg``, ``doc/model.md``) that the group-alone runs will be set beside.
+     - Group-alone mismatch runs of every group beside the model's sum; ``make mismatch`` at typ and
+       slow (next round). phase_error_mismatch stays in ``signoff/pending``.
+   * - RC-2
+     - One instance a drawn finger would overrun CI (T = 15 + 0.79 N minutes a run, N RF instances
+       a core).
+     - high
+     - Open: belongs to the next round; the instance count is set by this arithmetic before the
+       layout changes. The core signed today keeps its grouped instances.
+     - CI wall and CPU time in the README at every landing; the finger-by-finger run in
+       ``doc/mismatch.md`` (next round).
+   * - RC-3
+     - Pushing comes mostly from IREF, not from the head output (the pin sits at 0.28 V at slow and
+       follows VDD, where the bench's sink is not saturated).
+     - high
+     - Open: belongs to the next round (the rise split first, the reference branch giving the pin
+       at least 0.4 V at slow). The datasheet states the sink's required compliance and output
+       resistance (``doc/datasheet.md``, pins).
+     - Head-source design bench at every corner, pushing at every corner (next round); pushing
+       stays in ``signoff/pending``.
+   * - RC-4
+     - I Q | Q I rows lose the I-to-Q mirror: no isometry maps I's tank and X nets onto Q's.
+     - medium
+     - Open: belongs to the next round (rows alternating I Q | Q I and Q I | I Q in mirrored pairs
+       about a horizontal axis, area goal 40,000 um2 kept).
+     - Extracted tank and X-net C by net, DRC, LVS, every row on the new core (next round);
+       core_centroid stays in ``signoff/pending``.
+   * - RC-5
+     - The plan's phase-noise expression read 3 dB low (4 q_max^2 in the denominator), and the
+       model bench as planned would have taken hours.
+     - medium
+     - The model divides by 2 q_max^2 (Hajimiri and Lee); its seven frequency points are short runs
+       from a quadrature start, and its sensitivities are block .ac C draws times the coupled-tank
+       equation's deg/fF.
+     - ``tests/test_model.py`` (a lone RLC tank gives Leeson's 2kT/P_sig (f0/(2 Q df))^2 within
+       0.5 dB); the model bench's time a corner in the CI run (README).
+   * - RC-6
+     - The plan's READY timing disagreed with the RTL (READY one clock after EN_BUF, three edges
+       after AMP_OK).
+     - low
+     - Plan corrected; the RTL was right.
+     - seq_tb's directed case: READY exactly one clock after EN_BUF (seq_bench row).
+   * - RC-7
+     - The function row's swing counts the outputs' overshoot past each rail.
+     - low
+     - Open: belongs to the next round (settled high and low levels read from each half-cycle's
+       plateau, both printed).
+     - wake and quad at every corner (next round).

@@ -522,3 +522,15 @@ same seeds in each run of a group.
   Rs 4.7u (about 25 deg) 90.00 to 88.58 deg (1.42 deg a fF), f 2437 MHz, and pairs of 24u/0.3u 90.00
   to 88.59 deg (1.42 deg a fF), f 2271 MHz. The lock's strength is the pair's body gain, which
   neither moves: the tanks' mismatched C has to fall instead.
+
+## Sequencer through the stock flow (flow/)
+- **Synthesis stalled in yosys-abc under signoff.** With TERM unset (as signoff runs a command bench)
+  or set to dumb, the flow's abc step waited with no CPU; with xterm or vt100 it ran. The cause was not
+  found. Fix: flow/run.sh sets TERM=xterm for the flow (seq_flow run with TERM unset: 67 s, the same
+  figures as a run from a terminal).
+- **The kit's KLayout deck marks density on the whole block.** On the 140 um die of wake_seq it leaves
+  13 markers, every one a global density or 800 um window coverage rule (AFil, GFil, M1 to M5 .j/.k and
+  Fil.h/.k); the flow's fill does not clear them, and Activ and GatPoly are not filled. Density is met
+  by the chip's fill, not by a 140 um block, so drc_violations counts every other rule of the deck, the
+  router's violations and the antenna count, and the density markers are printed beside it as
+  density_markers (13), not hidden.
