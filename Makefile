@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl build main test pytest signoff pending clean layout layout-png extracted mismatch crossings wells tuning datasheet
+.PHONY: all netlists rtl build main test pytest signoff pending clean layout layout-png extracted mismatch crossings wells tuning datasheet isf-check
 
 all: main
 

@@ -1,0 +1,4 @@
+* cells with no core
+.subckt buffer A B
+R1 A B 1k
+.ends buffer

@@ -33,15 +33,19 @@ mismatch.
 | spice/ | upper levels: qvco_core.spice (the drawn core), berthquad.spice (the macro, with the tank wiring outside the core); ind_q10.spice, the lumped Q = 10 inductor (not a kit device) |
 | layout/ | qvco_core.tcl (the core, drawn by Magic from the script's constants), fixgds.py (layers Magic leaves off poly resistors), merge_fingers.py (the extracted core's fingers grouped as the schematic's instances), well_junctions.py (the pair wells' junctions for the well design run), snap.py (the layout picture) |
 | rtl/wake_seq.sv | the wake-up sequencer |
-| benches/ | plain ngspice decks: one a row's bench (quad, band, push, wake, idle, buf_loop, core), design benches (buf_cin, wake_noise, mismatch, skew, varactor_cv, load_c, buf_mm), the shared fixture; measure.py, the one measurement module; sweep_table.py, the sweeps' tables |
-| signoff/ | berthquad.limits.toml (the locked rows, a byte-equal copy), berthquad.toml (the macro: cells, benches, circuit fault), qvco_core.toml (the drawn core: DRC, LVS, extraction, area, layout fault), sweeps/ (mismatch and crossings, run outside CI), pending (the open items) |
-| tests/ | pytest tests of benches/measure.py, benches/sweep_table.py and the layout scripts; tests/cases/ holds inputs written for them; tests/faults/ the planted faults (patches applied to a copy) |
-| doc/ | design_review.rst (the review table), design-notes.md (design failures, cause and fix), mismatch.md and crossings.md (sweep records), qvco_core_layout.png |
+| flow/ | the sequencer through the stock OpenROAD flow: run.sh (the seq_flow bench), config.mk, constraint.sdc, corner_slack.tcl (setup and hold slack a corner), parse_reports.py (the flow's figures) |
+| model/ | the phase-noise and frequency model: qvco.py (the equations), bench.py (the model bench), the block decks it fills (op, drive, noise, resistors, kinds, point, inject), isf_check.py (`make isf-check`) |
+| benches/ | plain ngspice decks: one a row's bench (quad, band, push, wake, idle, buf_loop, core), design benches (buf_cin, wake_noise, mismatch, skew, varactor_cv, load_c, buf_mm, iref_pin, tuning), the shared fixture; measure.py, the one measurement module; sweep_table.py, the sweeps' tables; seq_tb.sv and seq_reset.sv with their scripts, the sequencer's Icarus benches |
+| signoff/ | berthquad.limits.toml (the locked rows, a byte-equal copy), berthquad.toml (the macro: cells, benches, the model and sequencer benches, circuit and logic faults), qvco_core.toml (the drawn core: DRC, LVS, extraction, area, layout fault), sweeps/ (mismatch, crossings and tuning, run outside CI), pending (the open items) |
+| tests/ | pytest tests of benches/measure.py, benches/sweep_table.py, the model, the flow's report parser, doc/curves.py and the layout scripts; tests/cases/ holds inputs written for them; tests/faults/ the planted faults (patches applied to a copy) |
+| doc/ | datasheet.md, design_review.rst (the review table), design-notes.md (design failures, cause and fix), model.md (the model and its ISF check), mismatch.md, crossings.md and tuning.md (sweep records), ripple.md; curves.py draws the datasheet's PNGs (`make datasheet`); qvco_core_layout.png (`make layout-png`) |
 
 ## Tools the project needs
 
 ngspice 45 with its XSPICE code models and d_cosim (ivlng), xschem, Icarus Verilog, Magic, Netgen,
-KLayout (with its Python module), Python 3 with numpy and pytest, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command
+KLayout (with its Python module), Yosys and OpenROAD with the stock OpenROAD flow scripts at
+$FLOW_HOME, Python 3 with numpy, scipy, matplotlib, Pillow and pytest, GNU make, the IHP SG13G2 kit under
+$PDK_ROOT, and `signoff`, the project's sign-off command
 (`signoff help`). signoff's last line is its verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN
 means that everything that failed is on signoff/pending.
 
@@ -53,9 +57,13 @@ means that everything that failed is on signoff/pending.
                   # `signoff run` on each configuration in signoff/, then prints signoff/pending
     make build    # netlists, sequencer, the drawn core (Magic), its extraction (signoff extract)
                   # with the fingers grouped as the schematic's instances
-    make crossings, make mismatch, make wells
+    make crossings, make mismatch, make wells, make tuning, make isf-check
                   # design runs outside CI: the specification's crossings, 100 mismatch seeds at
-                  # typ and slow, the wells' junction at 0.5x / 1x / 2x (doc/)
+                  # typ and slow, the wells' junction at 0.5x / 1x / 2x, frequency against Vtune
+                  # for every code at typ (8 runs, about 27 minutes at -j 3), the model's ISF
+                  # against charge injections (doc/)
+    make datasheet RUNS=build/signoff/berthquad
+                  # the datasheet's curves and ripple table from a sign-off run's folder
 
 `.ci/run` installs what the checks use (Debian and Python packages) and runs `make test`.
 

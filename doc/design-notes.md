@@ -534,3 +534,11 @@ same seeds in each run of a group.
   by the chip's fill, not by a 140 um block, so drc_violations counts every other rule of the deck, the
   router's violations and the antenna count, and the density markers are printed beside it as
   density_markers (13), not hidden.
+
+## Model (model/)
+- **The model's frequency read 0.97% low.** The coupling was first measured with QP alone driven, which
+  left out the return path through core Q's junction: dC 46.7 fF. Fix: tank Q driven differentially,
+  dC 11.9 fF, f_err_pct 0.44 at typ (the model bench, extracted core).
+- **The cell netlist of a command bench holds only its cells.** With cells qvco_core, buffer and
+  detector, cells.spice has no sg13g2_buf_1 for the pin drivers. Fix: model/bench.py includes the
+  kit's standard-cell netlist when that cell is missing.
