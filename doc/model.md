@@ -162,6 +162,5 @@ each measured point against the model's ISF at the same phase (doc/model_isf.png
 
 Gamma_rms is 0.713 measured and 0.719 from the model; the largest difference at one phase is 0.137 at
 22.5 deg (0.115 at 202.5 deg), where the model's ISF stays near its peak for longer than the injections
-show. The
-shift read over 22 to 27 ns differs from the one over 27 to 32 ns by at most 0.006 in ISF units, so the
+show. The shift read over 22 to 27 ns differs from the one over 27 to 32 ns by at most 0.006 in ISF units, so the
 injections had settled. The shifts of tank I and tank Q in the last window differ by at most 0.0025 rad.
