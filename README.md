@@ -69,31 +69,47 @@ means that everything that failed is on signoff/pending.
 
 ## Results
 
-The figures below come from `make signoff` (both configurations side by side) on 2026-12-24, 19:57
-(run klu1: the whole configuration, typ / slow / fast corners, 10 fixed mismatch seeds, the KLU solver,
-wake 220 ns and band points 32 ns), on the sources of this landing. Against the earlier run full2
-(08:00, Sparse solver, wake 260 ns, band points 40 ns) every figure agrees within 0.002 deg, 0.002 MHz/V
-and 0.002 of the swing ratio, the band margins within 0.11 MHz and the frequency after wake within
-0.8 MHz (doc/design-notes.md, Benches). The core (qvco_core: pairs, coupling, varactors, bank, head
-source) is the **extracted layout** (Magic, capacitance only, its fingers grouped as the schematic's
-instances); the buffers, the detector and the sequencer's cells are **schematic** (not drawn), and the
-inductors are the lumped ind_q10. signoff labels every row "on the schematic" for that reason. Nothing
-here comes from the model: it is not built.
+The figures below come from the clean-clone CI run of 2026-12-25 (`.ci/run`: `make test`, both
+configurations, typ / slow / fast corners, 10 fixed mismatch seeds); the transistor figures are the
+same as those of the earlier run klu1 to the last digit shown. The core (qvco_core: pairs, coupling,
+varactors, bank, head source) is the **extracted layout** (Magic, capacitance only, its fingers
+grouped as the schematic's instances); the buffers, the detector and the sequencer's cells are
+**schematic** (not drawn), and the inductors are the lumped ind_q10. signoff labels every row "on the
+schematic" for that reason. Phase noise is an **estimate from the model** (model/, doc/model.md), whose
+parameters come from block simulations of the same netlists at each corner; the sequencer's rows come
+from its **Icarus** benches and the **stock OpenROAD flow**. The datasheet is doc/datasheet.md.
 
-| row | limit | typ | slow | fast | state |
-|---|---|---|---|---|---|
-| phase_error: Q lag at the outputs, code 4, Vtune 0.2 / 0.6 / 1.0 V | 87 to 93 deg | 89.97 / 90.21 / 90.21 | 90.11 / 90.24 / 90.42 | 89.87 / 90.18 / 90.09 | met |
-| phase_error_mismatch: 10 seeds, Vtune 0.6 V | 87 to 93 deg | 86.82 to 92.03 (sigma 1.80; tanks 1.32) | | | **missed** by 0.18 deg on one seed, pending |
-| mismatch sweep (`make mismatch`, 100 seeds a corner, outside CI, 2026-12-24 15:13, doc/mismatch.md) | 87 to 93 deg | 84.18 to 97.93 (sigma 2.85; tanks 2.52), 32 seeds outside | 84.58 to 97.31 (sigma 2.76; tanks 2.22), 27 outside | | **missed** (design run, no locked row) |
-| band_coverage: best code's margin to 2400 and 2483.5 MHz | >= 0 MHz | 31.9 (code 4) | 34.4 (code 4) | 28.8 (code 6) | met |
-| pushing: largest neighbour slope, 1.08 to 1.32 V | <= 5 MHz/V | 6.69 | 9.93 | 4.14 | **missed**, pending |
-| wake_time: WAKE to 90% amplitude and 90 +- 5 deg | <= 300 ns | 125.5 | 125.9 | 94.0 | met |
-| function: output swing, differential pp over 2 VDD | >= 0.8 | 1.08 | 1.10 | 1.04 | met |
-| function_typ: frequency after wake, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2442.1 | (2428.8) | (2453.0) | met (typ row) |
-| supply_current: running, 1.2 V | <= 8 mA | 5.82 | (5.17) | (6.86) | met (typ row) |
-| idle_current: disabled, reference powered | <= 2 uA | | | 1.43 | met (fast row) |
-| buffer_stability: self-bias loop phase margin | >= 60 deg | 88.1 | 89.4 | 87.7 | met |
-| phase_noise, model_frequency, seq_* | | | | | not built, pending |
+| row | limit | typ | slow | fast | source | state |
+|---|---|---|---|---|---|---|
+| phase_error: Q lag at the outputs, code 4, Vtune 0.2 / 0.6 / 1.0 V | 87 to 93 deg | 89.97 / 90.21 / 90.21 | 90.11 / 90.24 / 90.42 | 89.87 / 90.18 / 90.09 | transistors | met |
+| phase_error_mismatch: 10 seeds, Vtune 0.6 V | 87 to 93 deg | 86.82 to 92.03 (sigma 1.80; tanks 1.32) | | | transistors | **missed** by 0.18 deg on one seed, pending |
+| mismatch sweep (`make mismatch`, 100 seeds a corner, outside CI, 2026-12-24 15:13, doc/mismatch.md) | 87 to 93 deg | 84.18 to 97.93 (sigma 2.85; tanks 2.52), 32 seeds outside | 84.58 to 97.31 (sigma 2.76; tanks 2.22), 27 outside | | transistors | **missed** (design run, no locked row) |
+| band_coverage: best code's margin to 2400 and 2483.5 MHz | >= 0 MHz | 31.9 (code 4) | 34.4 (code 4) | 28.8 (code 6) | transistors | met |
+| pushing: largest neighbour slope, 1.08 to 1.32 V | <= 5 MHz/V | 6.69 | 9.93 | 4.14 | transistors | **missed**, pending |
+| wake_time: WAKE to 90% amplitude and 90 +- 5 deg | <= 300 ns | 125.5 | 125.9 | 94.0 | transistors, wake_seq in Icarus | met |
+| function: output swing, differential pp over 2 VDD | >= 0.8 | 1.08 | 1.10 | 1.04 | transistors | met |
+| function_typ: frequency after wake, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2442.1 | | | transistors | met (typ row) |
+| supply_current: running, 1.2 V | <= 8 mA | 5.82 | | | transistors | met (typ row) |
+| idle_current: disabled, reference powered | <= 2 uA | | | 1.43 | transistors | met (fast row) |
+| buffer_stability: self-bias loop phase margin | >= 60 deg | 88.1 | 89.4 | 87.7 | transistors | met |
+| phase_noise: at 1 MHz offset | <= -106 dBc/Hz | -120.0 | -120.3 | -119.6 | model (estimate) | met |
+| phase_noise_stretch: at 1 MHz offset | <= -114 dBc/Hz | -120.0 | | | model (estimate) | met (stretch, typ) |
+| model_frequency: the model's largest error over seven points (codes 0, 4, 7; Vtune 0.2, 1.0 V and code 4 at 0.6 V) | <= 1% | 0.442 | 0.341 | 0.398 | model against transistors | met |
+| seq_bench: failures of the self-checking bench | 0 | 0 (162,818 checks) | | | Icarus | met |
+| seq_reset: unknown outputs after reset | 0 | 0 | | | Icarus | met |
+| seq_routed: violations after routing | 0 | 0 (13 density markers, not counted: see below) | | | OpenROAD flow, kit's KLayout deck | met |
+| seq_setup_slow / seq_hold_slow: 5% derate | >= 0 ns | 13.349 / 0.434 | | | OpenROAD flow, slow Liberty | met |
+| seq_setup_fast / seq_hold_fast: 5% derate | >= 0 ns | 14.530 / 0.092 | | | OpenROAD flow, fast Liberty | met |
+
+The model also prints its quadrature spread from the instance kinds' C draws: 1.90 deg at typ for the
+tanks, against 2.52 deg from `make mismatch` (doc/model.md, section 4). `make isf-check` (typ,
+2026-12-25) put the ISF of 16 charge injections beside the model's: Gamma_rms 0.713 against 0.719. The
+kit's KLayout deck leaves 13 markers on the sequencer's 140 um block, all of them global density and
+window coverage rules (AFil, GFil, M1 to M5 .j/.k and Fil.h/.k) that the chip's fill must meet; they
+are printed as density_markers and left out of drc_violations (doc/design-notes.md). Four planted faults
+are caught: the buffer's start-up leak on the enable (idle_current), the swapped pair well (LVS, in
+qvco_core), the decimal slip in one tank node's wire estimate (model_frequency: 1.48 to 2.09%), and
+the sequencer's release from the first synchroniser stage (seq_bench: 1992 failures).
 
 Printed for review by the same run: the tank lag (q_lag_tank_deg) 89.83 to 90.28 deg over the nine
 corner runs; the wells' worst forward bias 0.22 / 0.22 / 0.22 V (typ / slow / fast, under 0.3 V, DR-13);
@@ -102,7 +118,7 @@ leading by about 100 deg and ends lagging by 90; in the wake bench READY comes 3
 after the outputs are valid quadrature (ready_margin_ns), no time with all four outputs high
 (all_high_ns 0), t_head90_ns 71 / 76 / 66, amp_at_flag 0.84 / 0.95 / 0.82; push prints each plateau's
 drift, at most 0.05 MHz; band prints its best margin with a spare code on either side (codes 1 to 6),
-31.9 / 34.4 / 28.8 MHz, and 25.9 MHz or more at the four crossings (doc/crossings.md). Values in brackets are printed at a corner that the row does not hold.
+31.9 / 34.4 / 28.8 MHz, and 25.9 MHz or more at the four crossings (doc/crossings.md).
 
 The drawn core (`signoff run signoff/qvco_core.toml`): DRC and LVS clean, 39,805 um2 (budget 40,000),
 its own row core_oscillates (I tank differential peak-to-peak on the extracted core), the planted
@@ -110,11 +126,12 @@ layout fault caught by LVS. Extracted tank wiring: 146.49 / 146.48 fF (IP / QP),
 (IN / QN); X nets of the coupling 59.8 to 61.5 fF.
 
 Design review: doc/design_review.rst. Design failures, cause and fix: doc/design-notes.md. Sweeps and
-design runs: doc/mismatch.md, doc/crossings.md, doc/design-notes.md (wells, skew, the mismatch split by source).
+design runs: doc/mismatch.md, doc/crossings.md, doc/tuning.md, doc/model.md, doc/design-notes.md (wells, skew, the mismatch split by source).
 
 ## CI
 
-`.ci/run` on a clean clone, with an empty HOME: wall time recorded below for each landing.
+`.ci/run` on a clean clone, with an empty HOME: wall time, and from this landing the summed CPU time of
+`make test` (bash's time over every process it waited for), recorded below for each landing.
 
 | landing | CI wall time | verdict |
 |---|---|---|
@@ -123,3 +140,4 @@ design runs: doc/mismatch.md, doc/crossings.md, doc/design-notes.md (wells, skew
 | 2026-12-24, core drawn and extracted | 2891 s (48.2 min) on 8 cores, over the 30-minute aim: the macro's spec check takes 41.5 min (the extracted core's rfmode=1 pair and varactor instances, 24 a core), qvco_core's 6 min; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (phase_error_mismatch, pushing and the later parts on signoff/pending, the same figures as the Results table); qvco_core SIGNOFF PASS |
 | 2026-12-24, 100-seed mismatch sweep recorded (no circuit change) | 2940 s (49.0 min) on 8 cores, over the 30-minute aim: the macro's spec check 2427 s, qvco_core's 450 s; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (8 of 19 spec rows met, the same figures as the Results table); qvco_core SIGNOFF PASS |
 | 2026-12-24, KLU solver, shorter wake and band runs, configurations side by side (no circuit change) | 1798 s (30.0 min) on 8 cores, within the 30-minute aim by 2 s: the macro's spec check 1757 s (signoff starts the runs in the rows' order, so the wake runs begin about 900 s in and end last), qvco_core's 205 s beside it; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (8 of 19 spec rows met, the figures of run klu1); qvco_core SIGNOFF PASS |
+| 2026-12-25, the model, the sequencer's sign-off and the datasheet | 2603 s (43.4 min) on 8 cores, over the 30-minute aim; summed CPU time of make test 17,252 s (288 CPU-minutes: 17,160 s user, 92 s system), over the 200 CPU-minutes that a 2-core runner can pay in 100 minutes. Cause: the model bench, started last in the rows' order, runs three ngspice processes for 7 to 8 minutes a corner (about 18 CPU-minutes a corner), and its planted fault runs it again at every corner (faults check 724 s): about 110 CPU-minutes and the last 25 minutes of the wall time; the macro's spec check took 1832 s, qvco_core's 194 s; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (17 of 19 spec rows met: phase_error_mismatch and pushing pending), faults 3 of 3 caught; qvco_core SIGNOFF PASS (its layout fault caught) |
