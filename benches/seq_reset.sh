@@ -4,22 +4,8 @@
 # ---------------------------------------------------------------------------------------------------
 set -euo pipefail
 
-root="$(cd "$(dirname "$0")/.." && pwd)"
-: "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
-for tool in iverilog vvp; do
-  command -v "$tool" > /dev/null || { echo "missing tool: $tool" >&2; exit 1; }
-done
-mkdir -p "$SIGNOFF_DIR"
-
-# compile and run
-iverilog -g2012 -Wall -o "$SIGNOFF_DIR/seq_reset.vvp" "$root/benches/seq_reset.sv" "$root/rtl/wake_seq.sv"
-status=0
-vvp -n "$SIGNOFF_DIR/seq_reset.vvp" > "$SIGNOFF_DIR/seq_reset.log" 2>&1 || status=$?
-cat "$SIGNOFF_DIR/seq_reset.log"
-if [ "$status" -ne 0 ]; then
-  echo "seq_reset: simulation stopped (exit $status)" >&2
-  exit 1
-fi
+source "$(dirname "$0")/icarus.sh"
+icarus_run seq_reset
 
 # figures
 # The count means something only if the outputs were unknown before reset, with unknown inputs held.

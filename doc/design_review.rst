@@ -167,7 +167,9 @@ in ``doc/``.
      - medium
      - Per-node wire C in ``spice/berthquad.spice`` from a mirrored floorplan, detector on the axis.
      - ``benches/skew.sp`` at +1 and -1 fF: 88.57 and 91.91 deg at typ (``doc/design-notes.md``).
-       The datasheet's matching statement is not written yet (signoff/pending, datasheet).
+       The datasheet states the matching the integrator's routing must hold (section 7): about
+       0.3 fF a node on the tank leads and 1.5 fF on the outputs for 0.5 deg (design bench
+       skew_out at typ, extracted core: 0.31 deg a fF of output load).
    * - RV-7
      - At release all four outputs go high together for about 3 ns, and READY rises with them.
      - medium

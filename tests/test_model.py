@@ -140,14 +140,14 @@ def test_quadrature_sigma_adds_instances_in_power():
 # ---------------------------------------------------------------- simulation output ----------
 
 def test_raw_file_is_read():
-    vectors = bench.read_raw(os.path.join(CASES, "model_noise_ok.raw"))
+    vectors = bench.read_raw(os.path.join(CASES, "model_noise_ok.txt"))
     assert list(vectors["frequency"]) == [1e9, 2e9]
     totals = bench.device_totals(vectors)
     assert set(totals) == {"n.x1.nr1", "rd"}
     assert totals["rd"][1] == pytest.approx(3e-9)
 
 
-@pytest.mark.parametrize("name", ["model_noise_garbled.raw", "model_noise_short.raw", "model_missing.raw"])
+@pytest.mark.parametrize("name", ["model_noise_garbled.txt", "model_noise_short.txt", "model_missing.txt"])
 def test_garbled_or_missing_raw_file_fails(name):
     with pytest.raises(bench.BenchError):
         bench.read_raw(os.path.join(CASES, name))

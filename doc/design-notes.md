@@ -542,3 +542,12 @@ same seeds in each run of a group.
 - **The cell netlist of a command bench holds only its cells.** With cells qvco_core, buffer and
   detector, cells.spice has no sg13g2_buf_1 for the pin drivers. Fix: model/bench.py includes the
   kit's standard-cell netlist when that cell is missing.
+- **The first planted fault for the model stopped the oscillator.** The inductor's second half written
+  with its dot at N (the halves' flux subtracting, 1.67 nH instead of 5.0 nH) left no crossings in the
+  model bench's comparison run at typ, so the bench exited without a figure: a crash, not a catch.
+  Fix: the fault is a decimal slip in one tank node's wire estimate (tests/faults/tank_wire_decimal.patch),
+  which the transistors carry on IP alone and the model on every node: model_frequency 1.48 to 2.09%.
+- **The first clean-clone CI of the model failed in pytest.** Its typed .noise cases were named .raw,
+  which the project ignores as waveforms, so they never reached the clone. Fix: the cases are named
+  .txt (tests/cases/README.md).
+

@@ -9,9 +9,9 @@
 The wake bench's figures are tested on a waveform that the test builds itself in a temporary folder.
 
 Model (tests/test_model.py):
-- model_noise_ok.raw: an ngspice ASCII raw file of .noise as the model bench reads it, two frequencies
-  and four device densities, typed by hand.
-- model_noise_garbled.raw, model_noise_short.raw: the same with a garbled number and with a point cut
+- model_noise_ok.txt: a .noise result in ngspice's ASCII raw format, as the model bench reads it, two
+  frequencies and four device densities, typed by hand (named .txt: it is not a simulation output).
+- model_noise_garbled.txt, model_noise_short.txt: the same with a garbled number and with a point cut
   off: must fail.
 - model_cells_garbled.spice: a cell netlist with no qvco_core: the model bench must exit non-zero.
 
