@@ -127,9 +127,6 @@ tuning: build
 	  python3 benches/sweep_table.py tuning $(TUNING_OUT); } > $(TUNING_OUT).md
 	cp $(TUNING_OUT).md doc/tuning.md
 
-clean:
-	rm -rf build
-
 # datasheet: the curves (doc/*.png) and the ripple spur (doc/ripple.md) from signoff's runs and the
 # design sweeps; every curve with its inputs is drawn, then a missing or garbled input fails, named.
 # RUNS: folders of `signoff run` or `signoff sim` (spec/values.csv and each bench's run folders).
@@ -146,3 +143,6 @@ isf-check: build/extracted/qvco_core.merged.spice
 	rm -rf build/isf_check && mkdir -p build/isf_check
 	signoff sim signoff/berthquad.toml model --corner typ --out build/isf_check/model > build/isf_check/model.log 2>&1 || { tail -20 build/isf_check/model.log; exit 1; }
 	set -o pipefail; python3 model/isf_check.py build/isf_check | tee build/isf_check/isf_check.txt
+
+clean:
+	rm -rf build
