@@ -140,4 +140,4 @@ design runs: doc/mismatch.md, doc/crossings.md, doc/tuning.md, doc/model.md, doc
 | 2026-12-24, core drawn and extracted | 2891 s (48.2 min) on 8 cores, over the 30-minute aim: the macro's spec check takes 41.5 min (the extracted core's rfmode=1 pair and varactor instances, 24 a core), qvco_core's 6 min; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (phase_error_mismatch, pushing and the later parts on signoff/pending, the same figures as the Results table); qvco_core SIGNOFF PASS |
 | 2026-12-24, 100-seed mismatch sweep recorded (no circuit change) | 2940 s (49.0 min) on 8 cores, over the 30-minute aim: the macro's spec check 2427 s, qvco_core's 450 s; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (8 of 19 spec rows met, the same figures as the Results table); qvco_core SIGNOFF PASS |
 | 2026-12-24, KLU solver, shorter wake and band runs, configurations side by side (no circuit change) | 1798 s (30.0 min) on 8 cores, within the 30-minute aim by 2 s: the macro's spec check 1757 s (signoff starts the runs in the rows' order, so the wake runs begin about 900 s in and end last), qvco_core's 205 s beside it; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (8 of 19 spec rows met, the figures of run klu1); qvco_core SIGNOFF PASS |
-| 2026-12-25, the model, the sequencer's sign-off and the datasheet | 2603 s (43.4 min) on 8 cores, over the 30-minute aim; summed CPU time of make test 17,252 s (288 CPU-minutes: 17,160 s user, 92 s system), over the 200 CPU-minutes that a 2-core runner can pay in 100 minutes. Cause: the model bench, started last in the rows' order, runs three ngspice processes for 7 to 8 minutes a corner (about 18 CPU-minutes a corner), and its planted fault runs it again at every corner (faults check 724 s): about 110 CPU-minutes and the last 25 minutes of the wall time; the macro's spec check took 1832 s, qvco_core's 194 s; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (17 of 19 spec rows met: phase_error_mismatch and pushing pending), faults 3 of 3 caught; qvco_core SIGNOFF PASS (its layout fault caught) |
+| 2026-12-25, the model, the sequencer's sign-off and the datasheet | 2660 s (44.3 min) on 8 cores, over the 30-minute aim; summed CPU time of make test 18,171 s (303 CPU-minutes: 18,075 s user, 96 s system), over the 200 CPU-minutes that a 2-core runner can pay in 100 minutes. Cause: the model bench, started last in the rows' order, runs three ngspice processes for 7 to 8 minutes a corner (about 18 CPU-minutes a corner), and its planted fault runs it again at every corner (faults check 620 s): about 110 CPU-minutes and the last 25 minutes of the wall time; the macro's spec check took 1981 s, qvco_core's 269 s. An earlier clean-clone run of this landing's circuits took 2603 s and 288 CPU-minutes with the same figures; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (17 of 19 spec rows met: phase_error_mismatch and pushing pending), faults 3 of 3 caught; qvco_core SIGNOFF PASS (its layout fault caught) |
