@@ -11,6 +11,7 @@ Library (every function raises MeasureError when it cannot measure; nothing retu
     wrap_deg(x)                          an angle wrapped to (-180, 180]
     cycle_amplitude(t, y, level)         half peak-to-peak of each cycle between rising crossings
     envelope(t, y, period, t0, t1)       half peak-to-peak in consecutive windows of one period
+    settled_levels(t, y, t0, t1, level)  settled high and low of a square wave, overshoot left out
     moving_average(t, y, width)          mean over a trailing window, for ripple on a current
     settling_time(t, x, lo, hi, t0)      first time after which x stays within [lo, hi]
     largest_magnitude(values)            max |v| (figures held to a lone max print magnitudes, DR-12)
@@ -183,6 +184,27 @@ def envelope(t, y, period, t0=None, t1=None):
     return np.array(mids), np.array(amps)
 
 
+def settled_levels(t, y, t0=None, t1=None, level=0.0):
+    """Settled high and low levels of a square-ish wave in [t0, t1] (RC-7): each half-cycle between
+    crossings of `level`, resampled evenly in time over its middle half, gives its median; the
+    high level is the median of the half-cycles above `level`, the low of those below. The spike
+    that an edge kicks past the rail sits in the outer quarters and is left out.
+    Returns (high, low). Needs at least two whole half-cycles of each sign."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    t0, t1 = _window(t, t0, t1)
+    inside = (t >= t0) & (t <= t1)
+    t, y = t[inside], y[inside]
+    edges = crossings(t, y, level, "both")
+    highs, lows = [], []
+    for a, b in zip(edges[:-1], edges[1:]):
+        grid = np.linspace(a + 0.25 * (b - a), b - 0.25 * (b - a), 33)
+        middle = float(np.median(np.interp(grid, t, y)))
+        (highs if middle > level else lows).append(middle)
+    if len(highs) < 2 or len(lows) < 2:
+        raise MeasureError(f"{len(highs)} high and {len(lows)} low half-cycles: no settled levels")
+    return float(np.median(highs)), float(np.median(lows))
+
+
 def moving_average(t, y, width):
     """Mean of y over the trailing window (t - width, t], by the trapezoid rule on the samples
     (for the ripple on a supply or head current). Before t[0] + width the window is shorter."""
@@ -249,8 +271,10 @@ def wake(folder):
     t_wake_ns    WAKE rising at the pin (VDD/2) to the first time after which both differential
                  buffer outputs stay at 90% of their final amplitude or more and Q lags I by
                  90 +- 5 deg. Amplitude in windows of one final period; the lag once a cycle of Q.
-    swing_ratio  differential buffer output peak-to-peak over 2 VDD (the smaller of I and Q), over
-                 the last 50 ns.
+    swing_ratio  differential buffer output swing over 2 VDD (the smaller of I and Q), over the last
+                 50 ns, from the settled high and low levels (settled_levels): the overshoot
+                 past the rails at each edge is not swing (RC-7).
+    swing_pp_ratio the same from the peak-to-peak, overshoot included, for review.
     f_mhz        oscillation frequency of the I output over the last 50 ns.
     t_head90_ns  WAKE to the macro's supply current, averaged over one period, at 90% of its value
                  just before EN_BUF rises: until then the head source carries all but the
@@ -309,7 +333,12 @@ def wake(folder):
         inside = t >= last
         return float(x[inside].max() - x[inside].min())
 
-    swing_ratio = min(pp(out_i), pp(out_q)) / (2.0 * vdd)
+    def settled(x):
+        high, low = settled_levels(t, x, last, t_end)
+        return high - low
+
+    swing_ratio = min(settled(out_i), settled(out_q)) / (2.0 * vdd)
+    swing_pp_ratio = min(pp(out_i), pp(out_q)) / (2.0 * vdd)
 
     flag_edges = crossings(t, _col(d, "v(amp_ok)"), vdd / 2, "rise")
     flag_edges = flag_edges[flag_edges > t_wake_pin]
@@ -341,6 +370,7 @@ def wake(folder):
     return {
         "t_wake_ns": t_wake_ns,
         "swing_ratio": swing_ratio,
+        "swing_pp_ratio": swing_pp_ratio,
         "f_mhz": f / 1e6,
         "t_head90_ns": t_head90_ns,
         "t_flag_ns": (t_flag - t_wake_pin) * 1e9,
@@ -361,7 +391,9 @@ def quad(folder):
     q_lag_drift_deg lag over the last 20 ns less the lag over the 20 ns before: settled if small.
     f_mhz          frequency of the I output over the last 20 ns.
     tank_amp_v     differential tank amplitude (the smaller of I and Q) over the last 20 ns.
-    out_pp_v       the smaller differential output peak-to-peak over the last 20 ns."""
+    out_pp_v       the smaller differential output peak-to-peak over the last 20 ns, overshoot included.
+    out_settled_v  the smaller differential output swing from its settled high and low levels over
+                   the last 20 ns (settled_levels, RC-7)."""
     d = read_wrdata(os.path.join(folder, "quad.txt"), ["time", "vi_out", "vq_out", "vi_tank", "vq_tank"], min_rows=1000)
     t = _col(d, "time")
     t_end = t[-1]
@@ -374,6 +406,10 @@ def quad(folder):
     tank = min(_col(d, "vi_tank")[last].max() - _col(d, "vi_tank")[last].min(),
                _col(d, "vq_tank")[last].max() - _col(d, "vq_tank")[last].min()) / 2
     out_pp = min(vi[last].max() - vi[last].min(), vq[last].max() - vq[last].min())
+    settled = []
+    for x in (vi, vq):
+        high, low = settled_levels(t, x, t_end - 20e-9, t_end)
+        settled.append(high - low)
     return {
         "q_lag_deg": lag,
         "q_lag_start_deg": start,
@@ -382,6 +418,7 @@ def quad(folder):
         "f_mhz": frequency(t, vi, t_end - 20e-9, t_end, level=0.0) / 1e6,
         "tank_amp_v": tank,
         "out_pp_v": out_pp,
+        "out_settled_v": min(settled),
     }
 
 

@@ -214,6 +214,9 @@ T_EN_BUF = 250e-9
 T_READY = 281.25e-9
 
 
+SIN_MID = math.sin(math.radians(67.5))
+
+
 def write_wake(folder, tau_tank_i=20e-9, tau_tank_q=30e-9, amp_i=1.1, amp_q=1.05, t_ready=T_READY,
                glitch=0.0):
     t = np.arange(0.0, 450e-9, 2e-12)
@@ -251,7 +254,9 @@ def test_wake_figures(tmp_path):
     fig = measure.wake(str(tmp_path))
     assert fig["t_wake_ns"] == pytest.approx(277.73 - 30.0, abs=0.5)
     assert fig["f_mhz"] == pytest.approx(2440.0, abs=0.05)
-    assert fig["swing_ratio"] == pytest.approx(2.1 / 2.4, rel=2e-3)  # the smaller, Q
+    # sine outputs: settled level = median of the middle half of a half-cycle = sin(67.5 deg)
+    assert fig["swing_ratio"] == pytest.approx(SIN_MID * 2.1 / 2.4, rel=2e-3)  # the smaller, Q
+    assert fig["swing_pp_ratio"] == pytest.approx(2.1 / 2.4, rel=2e-3)
     assert fig["t_flag_ns"] == pytest.approx(160.0, abs=0.05)
     assert fig["t_head90_ns"] == pytest.approx(83.03 - 30.0, abs=0.5)
     assert fig["amp_at_flag"] == pytest.approx(1 - math.exp(-3), abs=0.01)  # the smaller, Q
@@ -278,7 +283,7 @@ def test_wake_needs_ready(tmp_path):
 def test_wake_picks_the_worse_in_either_order(tmp_path):
     write_wake(tmp_path, tau_tank_i=30e-9, tau_tank_q=20e-9, amp_i=1.05, amp_q=1.1)
     fig = measure.wake(str(tmp_path))
-    assert fig["swing_ratio"] == pytest.approx(2.1 / 2.4, rel=2e-3)  # the smaller, I
+    assert fig["swing_ratio"] == pytest.approx(SIN_MID * 2.1 / 2.4, rel=2e-3)  # the smaller, I
     assert fig["amp_at_flag"] == pytest.approx(1 - math.exp(-3), abs=0.01)  # the smaller, I
 
 
@@ -292,7 +297,7 @@ def test_cli_prints_figures(tmp_path):
     done = run_cli("wake", str(tmp_path))
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
-    assert names == ["t_wake_ns", "swing_ratio", "f_mhz", "t_head90_ns", "t_flag_ns", "amp_at_flag",
+    assert names == ["t_wake_ns", "swing_ratio", "swing_pp_ratio", "f_mhz", "t_head90_ns", "t_flag_ns", "amp_at_flag",
                      "ready_margin_ns", "all_high_ns"]
 
 
@@ -312,3 +317,52 @@ def test_cli_fails_on_a_garbled_waveform(tmp_path):
 
 def test_cli_fails_on_an_unknown_bench(tmp_path):
     assert run_cli("nobench", str(tmp_path)).returncode != 0
+
+
+# ---- settled levels (RC-7) ----------------------------------------------------------------------
+
+def square_with_kicks(high=1.2, low=-1.2, kick=0.09, f=2.44e9, duty=0.5, step=1e-12, span=20e-9):
+    """A differential output: square wave between high and low, 20 ps edges, and a spike of `kick`
+    past the new level for 15 ps after each edge (the output inverter's Miller kick)."""
+    t = np.arange(0.0, span, step)
+    phase = np.mod(t * f, 1.0)
+    edge = 20e-12 * f
+    y = np.where(phase < duty, high, low).astype(float)
+    rising = phase < edge
+    y[rising] = low + (high - low) * phase[rising] / edge
+    falling = (phase >= duty) & (phase < duty + edge)
+    y[falling] = high - (high - low) * (phase[falling] - duty) / edge
+    after_rise = (phase >= edge) & (phase < edge + 15e-12 * f)
+    after_fall = (phase >= duty + edge) & (phase < duty + edge + 15e-12 * f)
+    y[after_rise] += kick
+    y[after_fall] -= kick
+    return t, y
+
+
+def test_settled_levels_leave_the_kick_out():
+    t, y = square_with_kicks()
+    high, low = measure.settled_levels(t, y)
+    assert high == pytest.approx(1.2, abs=1e-3)
+    assert low == pytest.approx(-1.2, abs=1e-3)
+    assert y.max() - y.min() == pytest.approx(2.58, abs=1e-3)  # peak-to-peak counts both kicks
+
+
+@pytest.mark.parametrize("high,low", [(1.1, -0.9), (0.9, -1.1)])
+def test_settled_levels_are_not_swapped(high, low):
+    t, y = square_with_kicks(high=high, low=low, duty=0.4)
+    got_high, got_low = measure.settled_levels(t, y)
+    assert got_high == pytest.approx(high, abs=1e-3)
+    assert got_low == pytest.approx(low, abs=1e-3)
+
+
+def test_settled_levels_of_a_window():
+    t, y = square_with_kicks(span=40e-9)
+    y = np.where(t < 20e-9, 0.5 * y, y)  # half the swing before 20 ns
+    high, low = measure.settled_levels(t, y, 25e-9, 39.9e-9)
+    assert high - low == pytest.approx(2.4, abs=2e-3)
+
+
+def test_settled_levels_need_half_cycles():
+    t = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_levels(t, np.full_like(t, 0.7))

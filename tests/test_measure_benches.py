@@ -52,6 +52,8 @@ def test_quad_lag_frequency_and_amplitude(tmp_path, lag):
     assert got["f_mhz"] == pytest.approx(2440.0, abs=0.05)
     assert got["tank_amp_v"] == pytest.approx(0.7, abs=0.002)
     assert got["out_pp_v"] == pytest.approx(2.4, abs=0.005)
+    # sine outputs: settled level = median of the middle half of a half-cycle = sin(67.5 deg)
+    assert got["out_settled_v"] == pytest.approx(2.4 * math.sin(math.radians(67.5)), abs=0.005)
 
 
 @pytest.mark.parametrize("tank_lag", [88.5, 91.5])

@@ -551,3 +551,8 @@ same seeds in each run of a group.
   which the project ignores as waveforms, so they never reached the clone. Fix: the cases are named
   .txt (tests/cases/README.md).
 
+- **The model bench and its planted fault took a quarter of CI.** The seven comparison runs (24 ns
+  each, frequency over the last 10 ns) were about 70% of the bench's time. Their frequency over 8 to
+  16 ns differs from that over 14 to 24 ns by at most 0.034% at all seven points at typ and slow
+  (the waveforms of model runs run1 and slow1, extracted core), against the 0.1% that model_frequency's
+  1% needs. Fix: the comparison runs stop at 16 ns and read the last 8 ns.

@@ -18,7 +18,7 @@ The block runs of one corner are the following. Each deck is a template in model
 | noise.sp | the whole macro at its operating point (Sparse solver, since KLU breaks .noise): every device's noise referred across tank I (1.2 to 7.2 GHz) and into head node I |
 | resistors.sp | lone rhigh, rppd and rsil: .noise against 4kT/R (the bench fails beyond -20% / +25%) |
 | kinds.sp | one instance of each tank device kind at the operating point, its C moved by one sigma of the kit's length, width and threshold draws (.ac), and each cap_cmim size |
-| point.sp | the comparison: the whole macro from a quadrature start, 24 ns, frequency over the last 10 ns, at codes 0, 4 and 7 with Vtune 0.2 and 1.0 V and code 4 at 0.6 V |
+| point.sp | the comparison: the whole macro from a quadrature start, 16 ns, frequency over the last 8 ns, at codes 0, 4 and 7 with Vtune 0.2 and 1.0 V and code 4 at 0.6 V |
 
 The seven transistor points are only compared with. No parameter of the model is taken from them. The
 ISF is the one exception in kind, as it is read from the steady-state waveform of the code 4, 0.6 V point
