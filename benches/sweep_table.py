@@ -49,6 +49,9 @@ def samples(bench_folder, corner):
     return [(n, os.path.join(bench_folder, name)) for n, name in numbered]
 
 
+FINGER_SEEDS = 10
+
+
 def mismatch(out, corners, least=100):
     lines = []
     for corner in corners:
@@ -175,12 +178,14 @@ def tuning(out, corner="typ", codes=TUNING_CODES, tunes_mv=TUNING_MV):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("mismatch", "crossings", "tuning"):
-        print(f"usage: {argv[0]} mismatch|crossings|tuning OUT", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in ("mismatch", "fingers", "crossings", "tuning"):
+        print(f"usage: {argv[0]} mismatch|fingers|crossings|tuning OUT", file=sys.stderr)
         return 2
     try:
         if argv[1] == "mismatch":
             print(mismatch(argv[2], ["typ", "slow"]))
+        elif argv[1] == "fingers":
+            print(mismatch(argv[2], ["typ"], least=FINGER_SEEDS))
         elif argv[1] == "tuning":
             print(tuning(argv[2]))
         else:

@@ -9,6 +9,8 @@
 # the schematic has there, each with the sum of its fingers' width and junctions and ng = its finger
 # count. Each instance keeps one mismatch draw, as in the schematic. rfmode=1 goes where the schematic
 # has it. Capacitors between the same two nets are summed. Nothing else is changed.
+# With --per-finger every drawn finger stays an instance of its own (one mismatch draw a finger, as
+# drawn; about three times the run time): the check on the grouped netlist's spread (RC-2).
 import re
 import sys
 from collections import defaultdict
@@ -111,7 +113,7 @@ def schematic_groups(devices):
     return groups
 
 
-def merge(extracted_text, schematic_text, top):
+def merge(extracted_text, schematic_text, top, per_finger=False):
     cells = subcircuits(schematic_text)
     groups = schematic_groups(flat_devices(cells, top))
     lines = extracted_text.splitlines()
@@ -160,7 +162,7 @@ def merge(extracted_text, schematic_text, top):
             raise NetlistError(f"{len(members)} {model} fingers on {gate}, {bulk}, {sorted(ends)} have no schematic device")
         if len(group["rfmode"]) != 1:
             raise NetlistError(f"{model} on {gate}: the schematic's instances differ in rfmode")
-        count = min(group["instances"], len(members))
+        count = len(members) if per_finger else min(group["instances"], len(members))
         for index in range(count):
             share = members[index::count]
             drain, _, source, _ = share[0][0]
@@ -180,15 +182,18 @@ def merge(extracted_text, schematic_text, top):
 
 
 def main(argv):
+    per_finger = argv[1:2] == ["--per-finger"]
+    if per_finger:
+        argv = argv[:1] + argv[2:]
     if len(argv) != 4:
-        print(f"usage: {argv[0]} EXTRACTED SCHEMATIC TOP", file=sys.stderr)
+        print(f"usage: {argv[0]} [--per-finger] EXTRACTED SCHEMATIC TOP", file=sys.stderr)
         return 2
     try:
         with open(argv[1]) as handle:
             extracted = handle.read()
         with open(argv[2]) as handle:
             schematic = handle.read()
-        sys.stdout.write(merge(extracted, schematic, argv[3]))
+        sys.stdout.write(merge(extracted, schematic, argv[3], per_finger))
     except (OSError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

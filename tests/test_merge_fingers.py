@@ -44,8 +44,8 @@ C2 A 0 3f
 """
 
 
-def merged(body=FINGERS):
-    return merge_fingers.merge(extracted(body), schematic(), "top")
+def merged(body=FINGERS, per_finger=False):
+    return merge_fingers.merge(extracted(body), schematic(), "top", per_finger)
 
 
 def mos_lines(text, model):
@@ -92,3 +92,12 @@ def test_a_garbled_value_fails():
 def test_no_subcircuit_fails():
     with pytest.raises(NetlistError):
         merge_fingers.merge("X0 A B C D sg13_lv_pmos w=1u l=1u\n", schematic(), "top")
+
+
+def test_per_finger_keeps_every_finger():
+    lines = mos_lines(merged(per_finger=True), "sg13_lv_pmos")
+    assert len(lines) == 4
+    for line in lines:
+        assert " ng=1 " in line and " w=2e-06 " in line and line.endswith("rfmode=1")
+    # X1 drawn VDD to A keeps its own junctions, named by its own ends
+    assert any(line.split()[1] == "VDD" and " ad=5e-12 " in line for line in lines)

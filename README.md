@@ -57,9 +57,9 @@ means that everything that failed is on signoff/pending.
                   # `signoff run` on each configuration in signoff/, then prints signoff/pending
     make build    # netlists, sequencer, the drawn core (Magic), its extraction (signoff extract)
                   # with the fingers grouped as the schematic's instances
-    make crossings, make mismatch, make wells, make tuning, make isf-check
+    make crossings, make mismatch, make mismatch-fingers, make wells, make tuning, make isf-check
                   # design runs outside CI: the specification's crossings, 100 mismatch seeds at
-                  # typ and slow, the wells' junction at 0.5x / 1x / 2x, frequency against Vtune
+                  # typ and slow, 10 seeds at typ with one instance a drawn finger, the wells' junction at 0.5x / 1x / 2x, frequency against Vtune
                   # for every code at typ (8 runs, about 27 minutes at -j 3), the model's ISF
                   # against charge injections (doc/)
     make datasheet RUNS=build/signoff/berthquad
