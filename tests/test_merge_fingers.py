@@ -101,3 +101,11 @@ def test_per_finger_keeps_every_finger():
         assert " ng=1 " in line and " w=2e-06 " in line and line.endswith("rfmode=1")
     # X1 drawn VDD to A keeps its own junctions, named by its own ends
     assert any(line.split()[1] == "VDD" and " ad=5e-12 " in line for line in lines)
+
+
+def test_a_side_with_no_area_is_not_left_at_zero():
+    # the kit recomputes both junctions of an instance whose as is 0: X6 has no source area
+    body = FINGERS + "X6 A B VDD VDD sg13_lv_pmos ad=1p pd=3u as=0 ps=0 w=2u l=0.2u pre_layout=0\n"
+    lines = mos_lines(merged(body, per_finger=True), "sg13_lv_pmos")
+    zero = [line for line in lines if " ps=0 " in line]
+    assert len(zero) == 1 and " as=1e-18 " in zero[0] and " ad=1e-12 " in zero[0]
