@@ -556,3 +556,18 @@ same seeds in each run of a group.
   16 ns differs from that over 14 to 24 ns by at most 0.034% at all seven points at typ and slow
   (the waveforms of model runs run1 and slow1, extracted core), against the 0.1% that model_frequency's
   1% needs. Fix: the comparison runs stop at 16 ns and read the last 8 ns.
+
+## Finger-by-finger extracted core (merge_fingers --per-finger)
+- **The finger-by-finger core ran 3% low in frequency.** The first seeded runs of the core with one
+  instance a drawn finger (mismatch bench, typ, seeds 1 and 2) oscillated at 2370 MHz against 2442 MHz
+  for the grouped core. An .ac at 2.44 GHz with mismatch off puts 1588 fF on IP against 1510 fF; making
+  one device kind at a time finger by finger adds 32 fF (pairs), 21 fF (thick varactor), 12.5 fF
+  (thin varactor) and 6.6 fF (bank switches). Cause: the kit's PSP cards are not invariant under
+  grouping fingers: one thin varactor side, 15u/0.2u ng=2 against two 7.5u ng=1 instances of the
+  same junctions, reads 41.96 against 45.56 fF at rfmode=1 and 35.44 against 36.94 fF at rfmode=0.
+  A second cause was checked and ruled out: Magic leaves as=0 on fingers whose shared diffusion went
+  to a neighbour, and the kit's subcircuit then computes both junctions itself; merge_fingers now
+  writes such a side as 1e-18 m2, which left IP's C at 1588 fF. Not fixed: which grouping the kit's
+  cards are fitted for is not known here. The signed netlist keeps the schematic's grouping (ng as
+  drawn in one instance); the finger-by-finger runs are read for their spread of the lag, not for
+  their frequency.
