@@ -35,7 +35,7 @@ xvr tvp tvn vt 0 varactor
 * detector: one input measured, the other three at 0 V
 xdt vdd 0 tdet 0 0 0 idet en ampok detector
 * buffer and its mixer load
-xbf vdd 0 tbuf en out fb fb buffer
+xbf vdd 0 tbuf en en out fb fb bn bp buffer
 xmx 0 out 0 0 sg13_lv_nmos w=6u l=0.13u ng=3 m=1
 xcw out 0 cparasitic C=10f
 .ends loadset
