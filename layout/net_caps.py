@@ -72,7 +72,8 @@ def net_caps(text, subckt="qvco_core"):
             inside = len(words) > 1 and words[1].lower() == subckt.lower()
             found = found or inside
             for port in words[2:] if inside else []:
-                caps[port.lower()]
+                if port.lower() not in GROUNDS:
+                    caps[port.lower()]
             continue
         if head.startswith(".ends"):
             inside = False

@@ -32,3 +32,9 @@ Datasheet curves (tests/test_curves.py):
   curves_model_pn_garbled.csv the same with a garbled value.
 - curves_mismatch.md: a three-seed table in the format of `make mismatch`; curves_mismatch_garbled.md
   the same with a garbled lag.
+
+Wiring capacitance a net (tests/test_net_caps.py), typed by hand in the format of signoff's extraction:
+- net_caps_ok.spice: capacitors to ground and between nets with known sums a net (a coupling capacitor
+  counts on both its nets).
+- net_caps_garbled.spice: the same with a garbled value; net_caps_missing.spice: no capacitor on QN.
+  Both must fail.
