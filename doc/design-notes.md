@@ -571,3 +571,25 @@ same seeds in each run of a group.
   cards are fitted for is not known here. The signed netlist keeps the schematic's grouping (ng as
   drawn in one instance); the finger-by-finger runs are read for their spread of the lag, not for
   their frequency.
+
+## Common-centroid core, first cut (branch cc-layout-wip, not signed)
+- **Rows in halves about a horizontal axis cost area and tank C.** The first interleaved script (every
+  device in two halves, I Q | Q I over Q I | I Q, a trunk a side for each tank net joined by Metal5
+  straps) is DRC and LVS clean, but its box is 228.9 x 266.8 um (61,053 um2 against the 40,000 goal):
+  about 109 um of its height is channels, the spine is 12 um wider (two trunks a tank net, a VSS
+  shield, eight bank trunk columns) and it has nine rows. Its tank nets carry 251 to 255 fF of wiring
+  against 145 to 146 fF (layout/net_caps.py on signoff's extraction), which takes about 90 MHz off the
+  frequency at typ (core row 2265 against 2353 MHz), more than the band's 31.9 MHz margin, and the
+  nominal tank lag to 86.07 deg (quad, typ, Vtune 0.6 V). I against Q reads -0.46 / -0.68 fF (target
+  0.1) and P against N -3.3 / -3.6 fF (target 0.3); the coupling between I and Q tank nets is 12.7 to
+  17.5 fF between like nodes against 4.9 to 5.0 fF between unlike ones, the likely cause of the lag,
+  not yet isolated by a run. Two causes were ruled out by runs: tracks crossing all four tank trunks,
+  and the order of the tank tracks in their channel. Not fixed: the mirror-image core stays signed;
+  the next cut shares channels between row pairs, draws MIM over devices and keeps I and Q tank tracks
+  apart by VSS shields. The X nets fell from about 60 to 9.4 fF and match I against Q to 0.23 fF.
+- **Upside-down rows shorted tank nets.** Their pin tabs ran into the first channel tracks and joined
+  IP to QP, IN to QN and the bank nets to VSS (LVS). Fix: the tabs below the devices are counted.
+- **Narrow bank cap halves touched their tab stacks.** Halves under 4.5 um wide had their two tab
+  stacks touching. Fix: such halves are drawn wide and low.
+- **The bank's two series caps face opposite ways.** XCA's top plate is on TP and XCB's bottom plate
+  on TN, so P and N wiring differ whatever the mirror; the capbank schematic is the place to change it.
