@@ -38,3 +38,8 @@ Wiring capacitance a net (tests/test_net_caps.py), typed by hand in the format o
   counts on both its nets).
 - net_caps_garbled.spice: the same with a garbled value; net_caps_missing.spice: no capacitor on QN.
   Both must fail.
+
+Spread by group (tests/test_mm_groups.py), typed by hand in the format of signoff's cells.spice:
+- mm_groups_cells.spice: a small cell netlist with one instance of every group (varactors, pair, MIM,
+  head source, bank, buffer) to be sorted into its group.
+- mm_groups_cells_garbled.spice: the same with the buffer's .ends cut out: must fail.
