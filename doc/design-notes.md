@@ -593,3 +593,37 @@ same seeds in each run of a group.
   stacks touching. Fix: such halves are drawn wide and low.
 - **The bank's two series caps face opposite ways.** XCA's top plate is on TP and XCB's bottom plate
   on TN, so P and N wiring differ whatever the mirror; the capbank schematic is the place to change it.
+
+## Head source against the supply (pushing, RC-3)
+Design runs on the extracted core with its head source replaced by the leaf's schematic (hybrid), the
+head_src and head_loop design benches and scratch decks on signoff's corner headers.
+- **The rise was split first.** benches/head_src.sp (the head source alone, outputs held at 0.58 V) at
+  slow: with the benches' sink the head current rises 6.68% from 1.08 to 1.32 V, with an ideal 50 uA
+  1.42%: the reference's share is 5.25% and the output's own 1.42% (typ 5.82% in all, 1.50% own; fast
+  5.02%, 1.56%). The pin sits at 0.284 V at 1.08 V, slow.
+- **A saturated plain sink is not enough.** The benches' 16u/4u sink has 80 to 170 kOhm at 50 uA;
+  where it is saturated (fast) IREF still rises 3.45%, because the pin follows VDD by 0.23 V. A plain
+  mirror would need about 1 MOhm (8u/8u and 16u/16u reach 0.2 to 0.46 MOhm).
+- **Attempt 1: the pin held at a level set from ground.** M9 made a 40u/0.13u NMOS cascode at the pin,
+  its gate driven by M19 (sensing the pin) loaded by M18 off the mirror gate, R1 lifting M2's drain, a
+  separate cascode bias, start-up and sleep devices and a 28 um kick cap on the cascode's gate (17
+  devices more). Pin 0.442 V at 1.08 V slow, head current rise 1.32 / 1.93 / 0.64% (typ / slow /
+  fast), pushing 3.83 / 5.03 / 1.20 MHz/V (hybrid, Sparse at slow): slow still over 5, and EN to 90%
+  of HEAD_I 51.6 ns at slow against the 50 ns budget line, with the current overshooting to 3.9 mA.
+- **Attempt 2: the same with M18 and M19 halved and the kick cap 20 um.** The loop keeps 0 dB of
+  peaking at every corner (16 um gives 0.55 dB at slow, 14 um 1.7 dB); pushing at slow 5.36 MHz/V.
+- **Attempt 3: the head current flattened.** M9 80u, M18 4u/0.5u gated from M2's drain, M19 1u/1.2u:
+  head current rise 1.08 / 1.04 / 0.82% (slow / typ / fast), but pushing 7.20 MHz/V at slow and 4.35
+  at typ. It can also latch at fast and 1.32 V (pin at 0.24 V, the start path conducting).
+- **What the three show.** Over the three head sources less head-current rise gave more pushing at
+  slow (5.8% rise: 9.9 MHz/V; 1.93%: 5.03; 1.1%: 7.20), so a supply term of the opposite sign
+  dominates once the current is flat. In the macro at slow the head node sits at 0.73 V, not the
+  0.58 V that head_src holds it at, which leaves the output cascode M4 0.128 V of Vds at 1.08 V (triode);
+  every push plateau after the first drifts -0.07 to -0.10 MHz over its last 8 ns, and the figure is
+  all in the 1.08 to 1.14 V step. Not fixed: none of the three is signed (each adds 17 devices to
+  draw, and none meets 5 MHz/V at slow). Next: head_src with the head node at the macro's own level at
+  each corner, the output stack's headroom at slow, and push's plateaus settled before they are read.
+- **KLU and the slow operating point.** Under KLU the macro's operating point at slow fails direct
+  Newton at the middle node of a coupling rppd of the extracted core (before any head-source node),
+  and gmin and source stepping fail; only ngspice's transient fallback lands, and whether it does
+  varies between near-identical decks. Sparse converges by gmin stepping.
