@@ -11,9 +11,8 @@ berthquad design review
 The plan was reviewed before any circuit existed (DR-1 to DR-13), its wake-up sequencing and pushing
 sweep were reviewed again on the first netlists (R2-1, R2-2), and the first whole circuit was reviewed
 on its schematic sign-off (RV-1 to RV-12). The drawn and extracted core was reviewed with the plan
-for the next round (RC-1 to RC-7); RC-5 and RC-6 are closed here, and RC-1 to RC-4 and RC-7 belong to
-the round that redraws the core with a common centroid and closes the quadrature spread and pushing,
-so their rows name the run that will cover them and stay open in ``signoff/pending``. Each finding is listed below with the case that showed it,
+for the next round (RC-1 to RC-7); RC-5, RC-6 and RC-7 are closed, and RC-1 to RC-4 are open in part:
+their rows name the runs made so far and what stays open in ``signoff/pending``. Each finding is listed below with the case that showed it,
 its severity, the fix or the reason for none, and the test or run that covers it. Runs named quad,
 band, push, wake, idle and buf_loop are the benches of ``signoff/berthquad.toml``, run by
 ``signoff run`` in CI at the typ, slow and fast corners; their figures are in the README's table.
@@ -217,34 +216,45 @@ in ``doc/``.
        instance: about 0.29 fF a node for the fixed caps, 0.5 deg) and the head mirror, whose output
        devices are one instance each (one 2 nm length draw moves one core's current 1%).
      - high
-     - Open: belongs to the next round (head mirror as independent finger groups, pairs and varactor
-       within the rest of the 1.0 deg budget). The model prints the sensitivity sum by instance kind
-       (``model.quad_sigma_deg``, ``doc/model.md``) that the group-alone runs will be set beside.
-     - Group-alone mismatch runs of every group beside the model's sum; ``make mismatch`` at typ and
-       slow (next round). phase_error_mismatch stays in ``signoff/pending``.
+     - Open in part. The spread is split by group alone (20 seeds, typ, tank lag sigma: MIM 0.51,
+       head source 0.49, pairs 1.30, thin varactor 1.32, thick varactor 0.90, bank and resistors
+       0.18, buffers 1.56 at the outputs), beside the model's sum; the MIM floor and what would take
+       it under 0.5 deg are recorded. The head mirror's outputs are eight instances of five fingers a
+       side. The 1.0 deg budget is not met: phase_error_mismatch stays in ``signoff/pending``.
+     - ``make mismatch-groups`` (benches/mm_groups.py, its tests in ``tests/test_mm_groups.py``),
+       recorded in ``doc/mismatch_groups.md``; ``make mismatch`` at typ and slow
+       (``doc/mismatch.md``, the core before the head mirror's split); phase_error_mismatch in CI.
    * - RC-2
      - One instance a drawn finger would overrun CI (T = 15 + 0.79 N minutes a run, N RF instances
        a core).
      - high
-     - Open: belongs to the next round; the instance count is set by this arithmetic before the
-       layout changes. The core signed today keeps its grouped instances.
-     - CI wall and CPU time in the README at every landing; the finger-by-finger run in
-       ``doc/mismatch.md`` (next round).
+     - Open in part. The arithmetic is recorded by grouping (``doc/mismatch_groups.md``, section 4):
+       the pairs' and varactor's 0.55 deg would need about 370 rfmode=1 instances a core, more than
+       the drawn fingers, so grouping alone cannot meet it. The core keeps its grouped instances.
+       The finger-by-finger core (one instance a drawn finger) runs 3.3 times longer a seed and
+       carries about 5% more tank C: the kit's cards are not invariant under grouping fingers
+       (``doc/design-notes.md``).
+     - ``make mismatch-fingers`` (10 seeds, typ, ``doc/mismatch_fingers.md``); CI wall and CPU time
+       in the README.
    * - RC-3
      - Pushing comes mostly from IREF, not from the head output (the pin sits at 0.28 V at slow and
        follows VDD, where the bench's sink is not saturated).
      - high
-     - Open: belongs to the next round (the rise split first, the reference branch giving the pin
-       at least 0.4 V at slow). The datasheet states the sink's required compliance and output
-       resistance (``doc/datasheet.md``, pins).
-     - Head-source design bench at every corner, pushing at every corner (next round); pushing
-       stays in ``signoff/pending``.
+     - Open. The rise is split (slow: 6.68% with the benches' sink, 1.42% with an ideal 50 uA);
+       three head sources holding the pin at a ground-referenced level were run and none is signed
+       (pushing at slow 5.03, 5.36 and 7.20 MHz/V on the extracted core with the leaf's head source;
+       less head-current rise gave more pushing, and the head node at 0.73 V leaves the output
+       cascode in triode at 1.08 V; ``doc/design-notes.md``).
+     - benches/head_src.sp at every corner (design bench); pushing at every corner in CI, in
+       ``signoff/pending``.
    * - RC-4
      - I Q | Q I rows lose the I-to-Q mirror: no isometry maps I's tank and X nets onto Q's.
      - medium
-     - Open: belongs to the next round (rows alternating I Q | Q I and Q I | I Q in mirrored pairs
-       about a horizontal axis, area goal 40,000 um2 kept).
-     - Extracted tank and X-net C by net, DRC, LVS, every row on the new core (next round);
+     - Open. A first interleaved cut (rows I Q | Q I over Q I | I Q, every device in halves) is DRC
+       and LVS clean but takes 61,053 um2, adds about 105 fF a tank node and leaves I against Q at
+       0.46 / 0.68 fF; it is not signed (``doc/design-notes.md``). The signed mirror-image core reads
+       I against Q 0.006 / 0.054 fF.
+     - ``layout/net_caps.py`` on signoff's extraction (tests in ``tests/test_net_caps.py``);
        core_centroid stays in ``signoff/pending``.
    * - RC-5
      - The plan's phase-noise expression read 3 dB low (4 q_max^2 in the denominator), and the
@@ -264,6 +274,8 @@ in ``doc/``.
    * - RC-7
      - The function row's swing counts the outputs' overshoot past each rail.
      - low
-     - Open: belongs to the next round (settled high and low levels read from each half-cycle's
-       plateau, both printed).
-     - wake and quad at every corner (next round).
+     - The swing is read from the outputs' settled high and low levels (the median of the middle
+       half of each half-cycle, benches/measure.py settled_levels); the peak-to-peak is printed
+       beside it (swing_pp_ratio, out_pp_v).
+     - wake (swing_ratio, swing_pp_ratio) and quad (out_settled_v, out_pp_v) at every corner; the
+       tests of settled_levels on a square wave with kicks past both rails.
