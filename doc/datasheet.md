@@ -166,23 +166,28 @@ The lag of Q behind I is set by the lock and spread by mismatch between the two 
 it lies within 0.5 deg of 90 deg at every corner and tune voltage (section 4). Under mismatch the
 spread is larger than the specification allows (section 9). The table below splits it by contributor,
 as the model's sensitivity sum (1.31 deg a fF of lock sensitivity at typ, each instance kind's C draw
-from a block .ac) and as runs of the transistors with the kit's mismatch on one group alone (8 seeds,
-extracted core, typ, Vtune 0.6 V; doc/design-notes.md).
+from a block .ac) and as runs of the transistors with the kit's mismatch on one group alone and off on
+every other instance (20 seeds, extracted core before the head mirror's split, typ, Vtune 0.6 V;
+`make mismatch-groups`, doc/mismatch_groups.md).
 
-| contributor | instances | model, sigma (deg) | transistors, group alone, sigma (deg) |
-|---|---|---|---|
-| pair devices | 16 | 0.94 | 1.81 |
-| varactor, thin and thick oxide | 32 and 16 | 1.60 | 1.44 |
-| fixed MIM | 8 | 0.38 | |
-| bank and coupling MIM | 8 | 0.09 | |
-| tanks, all | | 1.90 | 2.52 (100 seeds, `make mismatch`) |
-| buffers | 4 | not modelled | 1.25 (100 seeds, `make mismatch`) |
-| outputs, all | | | 2.85 (100 seeds, `make mismatch`) |
+| contributor | instances | model, sigma (deg) | transistors, group alone, tank lag sigma (deg) | budget (deg) |
+|---|---|---|---|---|
+| MIM: fixed, bank and coupling caps | 24 | 0.39 | 0.51 | 0.5 (the kit's floor) |
+| head source | 25 | not modelled | 0.49 | 0.2 |
+| pair devices | 16 | 0.94 | 1.30 | 0.55 for pairs and varactor |
+| varactor, thin oxide | 32 | 1.45 | 1.32 | (above) |
+| varactor, thick oxide | 16 | 0.67 | 0.90 | (above) |
+| bank switches, coupling Rs, well and bank rhigh | 58 | not modelled | 0.18 | 0.15 |
+| tanks, all | | 1.90 | 2.52 (100 seeds, `make mismatch`) | |
+| buffers, detector, mixer loads (output lag less tank lag) | 4 buffers | not modelled | 1.56 | 0.55 |
+| outputs, all | | | 2.85 (100 seeds, `make mismatch`) | 1.0 |
 
-The model reads the pairs' share at about half of the group runs, and the tanks' total at three
-quarters of `make mismatch`. The cause has not been separated: the model takes each draw as a
-small-signal C shift at the operating point and leaves out the head mirror's draw between the cores
-and the Rs draw, and eight seeds give a sigma only to about 25%. The next design round uses both.
+The groups add as independent draws: their root-sum-square (2.19 deg at the tanks, 2.69 at the
+outputs) lies between the same 20 seeds all on and the 100-seed sweep. The pairs' and varactor's
+share would need about 370 independent instances a core to reach its budget, more than the drawn
+fingers; the MIM share is the kit's floor for 809 fF a node at code 4 (doc/mismatch_groups.md).
+With one instance a drawn finger (`make mismatch-fingers`, 10 seeds, typ) the spread is recorded in
+doc/mismatch_fingers.md.
 
 ![mismatch histogram](mismatch.png)
 
@@ -219,10 +224,12 @@ The rows below are measured and missed. They stay on signoff/pending with their 
 | row | limit | best figure | why |
 |---|---|---|---|
 | phase_error_mismatch | 87 to 93 deg, 10 seeds | 86.82 deg on seed 1 (typ); over 100 seeds sigma 2.85 deg at typ and 2.76 at slow, 32 and 27 seeds outside | the kit's per-instance length draw and the threshold draw of the pair and varactor instances move the tank C by more than the lock can hold (section 7); three recorded attempts in doc/design-notes.md |
-| pushing | at most 5 MHz/V | 4.14 at fast, 6.69 at typ, 9.93 at slow | the head current rises 5.0 to 6.7% over 1.08 to 1.32 V (section 2), mostly through the IREF pin, which follows the supply where the benches' sink is not saturated |
+| pushing | at most 5 MHz/V | 4.14 at fast, 6.69 at typ, 9.93 at slow | the head current rises 5.0 to 6.7% over 1.08 to 1.32 V (section 2), mostly through the IREF pin, which follows the supply; three head sources that hold the pin at a ground-referenced level were run and none reached 5 MHz/V at slow (doc/design-notes.md) |
 
 Two requirements of the specification are also open. The cores are drawn as mirror images, not with a
-common centroid, so a linear gradient across the core acts between I and Q. The n-well junction of
+common centroid, so a linear gradient across the core acts between I and Q; a first interleaved
+drawing is DRC and LVS clean but takes 61,053 um2 and adds about 105 fF of wiring a tank node, and is
+not signed (section 10). The n-well junction of
 the pair wells is not in the extracted netlist, because signoff refuses the kit's ddnwpsub in a cell
 netlist; `make wells` (quad at typ with the junction at 0.5, 1 and 2 times the drawn area) stands in
 and is recorded in doc/design-notes.md.
@@ -231,6 +238,14 @@ and is recorded in doc/design-notes.md.
 
 The core is drawn in Magic from layout/qvco_core.tcl: pairs, coupling, varactors, bank and head
 source, 39,805 um2. The cores are drawn as mirror images about a vertical spine, not with the common
-centroid that the specification asks for (section 9).
+centroid that the specification asks for (section 9). The extracted tank wiring, read by
+layout/net_caps.py from signoff's extraction, is given below; the integrator's leads add to it.
+
+| net | IP | IN | QP | QN |
+|---|---|---|---|---|
+| wiring C (fF) | 146.49 | 144.72 | 146.48 | 144.67 |
+
+I against Q differs by 0.006 fF (P) and 0.054 fF (N); P against N by 1.76 fF (core I) and 1.81 fF
+(core Q).
 
 ![layout of the core](qvco_core_layout.png)
