@@ -147,3 +147,24 @@ fixed MIM a node); it keeps four instances a device (run time unchanged). Regrou
 tank's C, not only its spread: the kit's cards are not invariant under grouping fingers (one thin
 varactor side reads 8.6% more C as two ng=1 instances than as one ng=2 instance at rfmode=1,
 doc/design-notes.md), so every regrouping needs the band re-centred and re-run.
+
+## 5. Head mirror split
+
+The head mirror's output devices M3 and M5 were then drawn in the schematic as eight instances of five
+fingers each (one length draw an instance; layout unchanged, layout/merge_fingers.py shares the 40
+drawn fingers of each over the eight). The head group was rerun alone on the first 8 seeds of the sweep
+above, with the new extracted netlist put in place of the old one in each seed's cells.spice (the
+draws are not the same numbers as before, as the netlist's instances changed). The tank lag's sigma
+fell from 0.58 deg (the same 8 seeds before the split; 0.49 over 20) to 0.21 deg, against the head
+source's 0.2 deg budget, and its mean moved from 89.71 to 90.01 deg.
+
+| seed | tank lag before (deg) | tank lag after (deg) |
+|---|---|---|
+| 10000001 | 89.79 | 90.15 |
+| 10000002 | 89.85 | 89.93 |
+| 10000003 | 89.61 | 89.69 |
+| 10000004 | 90.38 | 90.26 |
+| 10000005 | 89.97 | 89.82 |
+| 10000006 | 89.05 | 90.26 |
+| 10000007 | 90.31 | 89.84 |
+| 10000008 | 88.71 | 90.09 |
