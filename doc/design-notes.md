@@ -142,6 +142,18 @@ four buffers. Scratch decks for the steps below were plain ngspice runs of the s
   MP1 alone (4 seeds) the lag still spread about 0.65 deg, more than its Vt (cancelled) and its 2 nm
   length draw (0.31 deg for all four fingers together) explain; not resolved yet.
 
+- **Buffer offset, this round: more gate area on MN1 barely paid, and the NAND sets the spread.**
+  buf_mm at typ, 30 seeds (schematic): MN1 12u/0.39u with C1N a 4.7u square moved the buffers' lag
+  sigma from 1.21 to 1.09 deg, and at slow (8 seeds) from 1.15 to 1.22; the disabled macro rose from
+  1.43 to 1.75 uA at fast. MN1 16u/0.52u gave the same 1.09 and 2.02 uA at fast, over the 2 uA row.
+  Stage 1 at twice the current gave 0.82 against 0.97 (10 seeds) but moved the input C 2.33 fF with
+  VDD. With the kit's draws kept on chosen devices only (8 seeds, typ), stages 2 and 3 alone spread
+  the lag by 1.29 deg and the output inverter alone by 0.26: the NAND (MPM, MNM, MNME) carries the
+  spread, not MN1, so the sensitivities recorded above (from a 5 mV gate offset) understate it. A
+  wider or longer NAND loads FBO and slows its edge, which made it worse (2.5 deg on 8 seeds). Not
+  fixed: none of these is signed. Next: the NAND's devices split into instances of the same total
+  size (the once-an-instance length draw at 0.13u), then its gate area with FBO's edge held.
+
 ## Sequencer in the run
 - **'timestep too small' at the kit's flip-flop.** A maximum step of exactly 2 ps (or 4 ps) put a
   source's breakpoint on the step grid and left ngspice a 2.5e-24 s step. Fix: 1.99 ps, then 3.99 ps.
@@ -627,3 +639,17 @@ head_src and head_loop design benches and scratch decks on signoff's corner head
   Newton at the middle node of a coupling rppd of the extracted core (before any head-source node),
   and gmin and source stepping fail; only ngspice's transient fallback lands, and whether it does
   varies between near-identical decks. Sparse converges by gmin stepping.
+
+## Head source drawn into the core (branch headsrc-pin-wip, not signed)
+- **The reference row could not hold its caps beside the new devices.** With C1, C2 and the new kick
+  cap in the row and 16 trunks in the spine the box was 206.86 x 197.61 um before the kick cap was
+  even drawn. Fix: the three caps drawn as plates over the reference row's devices (bottom plate on
+  VDD or VSS, which shields what lies beneath), and nets local to the row's two channels on short
+  Metal4 jumpers instead of spine trunks: 39,077 um2, DRC and LVS clean. Magic's cap generator stops
+  at 30 um wide; the script passes wmax 75 (the deck's 5,625 um2 limit a MIM).
+- **A 0.4u device failed M1.d.** Its Metal1 strip was under 0.09 um2; such strips are drawn longer.
+- **The narrower spine moved P against N.** IP-IN went from 1.76 to 2.02 fF and QP-QN from 1.81 to
+  2.05 fF (layout/net_caps.py); keeping the four old trunks restores them but takes 40,046 um2.
+- **The drawn core's slow operating point fails under KLU.** The core row at slow finds no operating
+  point with KLU (gmin and source stepping fail) and runs with Sparse (vi_pp 1.456 V); the cause was
+  not found. This, with pushing at slow, keeps this head source out of the signed core.
