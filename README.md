@@ -57,9 +57,11 @@ means that everything that failed is on signoff/pending.
                   # `signoff run` on each configuration in signoff/, then prints signoff/pending
     make build    # netlists, sequencer, the drawn core (Magic), its extraction (signoff extract)
                   # with the fingers grouped as the schematic's instances
-    make crossings, make mismatch, make mismatch-fingers, make wells, make tuning, make isf-check
+    make crossings, make mismatch, make mismatch-groups, make mismatch-fingers, make wells,
+    make tuning, make isf-check
                   # design runs outside CI: the specification's crossings, 100 mismatch seeds at
-                  # typ and slow, 10 seeds at typ with one instance a drawn finger, the wells' junction at 0.5x / 1x / 2x, frequency against Vtune
+                  # typ and slow, 20 seeds at typ with mismatch on one group of devices at a time,
+                  # 10 seeds at typ with one instance a drawn finger, the wells' junction at 0.5x / 1x / 2x, frequency against Vtune
                   # for every code at typ (8 runs, about 27 minutes at -j 3), the model's ISF
                   # against charge injections (doc/)
     make datasheet RUNS=build/signoff/berthquad
@@ -126,7 +128,8 @@ layout fault caught by LVS. Extracted tank wiring: 146.49 / 146.48 fF (IP / QP),
 (IN / QN); X nets of the coupling 59.8 to 61.5 fF.
 
 Design review: doc/design_review.rst. Design failures, cause and fix: doc/design-notes.md. Sweeps and
-design runs: doc/mismatch.md, doc/crossings.md, doc/tuning.md, doc/model.md, doc/design-notes.md (wells, skew, the mismatch split by source).
+design runs: doc/mismatch.md, doc/mismatch_groups.md (the spread by group), doc/mismatch_fingers.md
+(one instance a drawn finger), doc/crossings.md, doc/tuning.md, doc/model.md, doc/design-notes.md (wells, skew, the mismatch split by source).
 
 ## CI
 

@@ -186,8 +186,10 @@ The groups add as independent draws: their root-sum-square (2.19 deg at the tank
 outputs) lies between the same 20 seeds all on and the 100-seed sweep. The pairs' and varactor's
 share would need about 370 independent instances a core to reach its budget, more than the drawn
 fingers; the MIM share is the kit's floor for 809 fF a node at code 4 (doc/mismatch_groups.md).
-With one instance a drawn finger (`make mismatch-fingers`, 10 seeds, typ) the spread is recorded in
-doc/mismatch_fingers.md.
+With one instance a drawn finger, as drawn (`make mismatch-fingers`, 10 seeds, typ,
+doc/mismatch_fingers.md), the tanks spread by sigma 1.23 deg and the outputs by 1.93 deg: the grouped
+netlist that sign-off simulates reads the tanks' spread about twice too high, since the kit draws the
+length offset once an instance.
 
 ![mismatch histogram](mismatch.png)
 

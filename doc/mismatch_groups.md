@@ -148,6 +148,14 @@ tank's C, not only its spread: the kit's cards are not invariant under grouping 
 varactor side reads 8.6% more C as two ng=1 instances than as one ng=2 instance at rfmode=1,
 doc/design-notes.md), so every regrouping needs the band re-centred and re-run.
 
+The finger-by-finger core (one instance a drawn finger, `make mismatch-fingers`, 10 seeds at typ,
+doc/mismatch_fingers.md) spreads the tank lag by sigma 1.23 deg and the outputs by 1.93; the fit
+above predicts 1.07 deg for its pairs and varactor, and with the MIM, head and bank shares of section
+2 about 1.29 deg at the tanks. The grouped core's 100-seed sweep gives 2.52 (its seeds 1 to 10: 1.38),
+so the grouped netlist that CI signs reads the tanks' spread high by about a factor of two, as the
+per-instance length draw predicts. Ten seeds fix a sigma only to about 23%. The finger-by-finger core
+also carries about 5% more tank C (2370 against 2442 MHz, doc/design-notes.md).
+
 ## 5. Head mirror split
 
 The head mirror's output devices M3 and M5 were then drawn in the schematic as eight instances of five
