@@ -17,8 +17,8 @@ from collections import defaultdict
 
 # The kit's MOS subcircuits recompute as, ad, ps and pd from w and ng when as is 0: a finger whose
 # shared diffusion Magic gave to its neighbour (as=0) would get a whole default junction on both
-# sides (the finger-by-finger core read 78 fF more on IP than the grouped one, .ac at typ). A side
-# with no area is written as this negligible area instead, which the kit takes as given.
+# sides. In a finger-by-finger netlist a side with no area is written as this negligible area
+# instead, which the kit takes as given; the grouped netlist keeps the extraction's sums as they are.
 NO_AREA = 1e-18
 MOS_MODELS = {"sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -178,7 +178,7 @@ def merge(extracted_text, schematic_text, top, per_finger=False):
                 for name, other in (("w", "w"), ("ad", "as"), ("as", "ad"), ("pd", "ps"), ("ps", "pd")):
                     sums[name] += value(params.get(other if flip else name, "0"))
             for name in ("ad", "as"):
-                if sums[name] <= 0:
+                if per_finger and sums[name] <= 0:
                     sums[name] = NO_AREA
             rf = next(iter(group["rfmode"]))
             out.append(f"XM{len(out)} {drain} {gate} {source} {bulk} {model} w={sums['w']:.6g} "

@@ -167,7 +167,7 @@ it lies within 0.5 deg of 90 deg at every corner and tune voltage (section 4). U
 spread is larger than the specification allows (section 9). The table below splits it by contributor,
 as the model's sensitivity sum (1.31 deg a fF of lock sensitivity at typ, each instance kind's C draw
 from a block .ac) and as runs of the transistors with the kit's mismatch on one group alone and off on
-every other instance (20 seeds, extracted core before the head mirror's split, typ, Vtune 0.6 V;
+every other instance (20 seeds, extracted core, typ, Vtune 0.6 V;
 `make mismatch-groups`, doc/mismatch_groups.md).
 
 | contributor | instances | model, sigma (deg) | transistors, group alone, tank lag sigma (deg) | budget (deg) |

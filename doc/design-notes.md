@@ -653,3 +653,13 @@ head_src and head_loop design benches and scratch decks on signoff's corner head
 - **The drawn core's slow operating point fails under KLU.** The core row at slow finds no operating
   point with KLU (gmin and source stepping fail) and runs with Sparse (vi_pp 1.456 V); the cause was
   not found. This, with pushing at slow, keeps this head source out of the signed core.
+
+## Head mirror split (not signed)
+- **The macro's slow operating point failed under KLU with the split head mirror.** M3 and M5 as eight
+  instances of five fingers each (head group alone 0.58 to 0.21 deg, doc/mismatch_groups.md) passed
+  qvco_core's sign-off, but in the clean-clone CI run the wake bench at slow stopped with "Transient op
+  failed, timestep too small" and the model's drive run at slow failed the same way. Cause: the slow
+  operating point under KLU lands only through ngspice's transient fallback (section "Head source
+  against the supply"), and it did not land with this netlist. Fix for now: the split is withdrawn and
+  the signed core keeps the netlist of the last green run; the split returns with a converging slow
+  operating point.

@@ -158,13 +158,15 @@ also carries about 5% more tank C (2370 against 2442 MHz, doc/design-notes.md).
 
 ## 5. Head mirror split
 
-The head mirror's output devices M3 and M5 were then drawn in the schematic as eight instances of five
+The head mirror's output devices M3 and M5 were then tried in the schematic as eight instances of five
 fingers each (one length draw an instance; layout unchanged, layout/merge_fingers.py shares the 40
 drawn fingers of each over the eight). The head group was rerun alone on the first 8 seeds of the sweep
 above, with the new extracted netlist put in place of the old one in each seed's cells.spice (the
 draws are not the same numbers as before, as the netlist's instances changed). The tank lag's sigma
 fell from 0.58 deg (the same 8 seeds before the split; 0.49 over 20) to 0.21 deg, against the head
-source's 0.2 deg budget, and its mean moved from 89.71 to 90.01 deg.
+source's 0.2 deg budget, and its mean moved from 89.71 to 90.01 deg. The split is not signed: in the
+clean-clone CI run with it, the macro's operating point at slow failed under KLU (wake, and the
+model's drive runs), so the signed head source keeps one instance a side.
 
 | seed | tank lag before (deg) | tank lag after (deg) |
 |---|---|---|
