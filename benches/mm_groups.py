@@ -13,13 +13,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import sweep_table  # noqa: E402
 
 GROUPS = ("mim", "head", "pairs", "var_thin", "var_thick", "bank", "buffers", "logic")
 MOS = {"sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos"}
 RESISTORS = {"rhigh", "rppd", "rsil"}
 DRAWN = MOS | RESISTORS | {"cap_cmim"}
 OUTPUTS = {"oip", "oin", "oqp", "oqn"}
-SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<seed>\d+)$")
 MM_OK = re.compile(r"\bmm_ok\s*=\s*\S+", re.IGNORECASE)
 
 
@@ -152,16 +152,10 @@ def keep_group(text, group):
 
 def samples(sweep, corner):
     """[(seed, folder)] of the seeded run folders of the mismatch bench at one corner."""
-    bench = os.path.join(sweep, "spec", "mismatch")
     try:
-        names = os.listdir(bench)
-    except OSError as error:
-        raise GroupError(f"cannot list {bench}: {error.strerror}") from None
-    found = sorted((int(m["seed"]), os.path.join(bench, name))
-                   for name in names if (m := SAMPLE.match(name)) and m["corner"] == corner)
-    if not found:
-        raise GroupError(f"{bench} holds no seeded run at {corner}")
-    return found
+        return sweep_table.samples(os.path.join(sweep, "spec", "mismatch"), corner)
+    except sweep_table.SweepError as error:
+        raise GroupError(str(error)) from None
 
 
 def spiceinit(sweep):
@@ -220,21 +214,12 @@ def run(sweep, out, groups, corner, jobs):
 
 # ---------------------------------------------------------------- table ------------------------
 
-FIGURE = re.compile(r"^\s*(q_lag_deg|q_lag_tank_deg)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
-
-
 def lags(folder):
-    """(tank lag, output lag) of one run folder from its post.log."""
-    found = {}
+    """(tank lag, output lag) of one run folder, from its post.log."""
     try:
-        with open(os.path.join(folder, "post.log")) as handle:
-            for line in handle:
-                if match := FIGURE.match(line):
-                    found[match.group(1)] = float(match.group(2))
-    except OSError as error:
-        raise GroupError(f"cannot read {folder}/post.log: {error.strerror}") from None
-    if len(found) != 2:
-        raise GroupError(f"{folder}/post.log lacks q_lag_deg or q_lag_tank_deg")
+        found = sweep_table.figures(folder, ["q_lag_tank_deg", "q_lag_deg"])
+    except sweep_table.SweepError as error:
+        raise GroupError(str(error)) from None
     return found["q_lag_tank_deg"], found["q_lag_deg"]
 
 

@@ -224,7 +224,7 @@ in ``doc/``.
        at slow failed under KLU in CI (wake and model). The 1.0 deg budget is not met: phase_error_mismatch stays in ``signoff/pending``.
      - ``make mismatch-groups`` (benches/mm_groups.py, its tests in ``tests/test_mm_groups.py``),
        recorded in ``doc/mismatch_groups.md``; ``make mismatch`` at typ and slow
-       (``doc/mismatch.md``, the core before the head mirror's split); phase_error_mismatch in CI.
+       (``doc/mismatch.md``, the signed core); phase_error_mismatch in CI.
    * - RC-2
      - One instance a drawn finger would overrun CI (T = 15 + 0.79 N minutes a run, N RF instances
        a core).

@@ -111,9 +111,9 @@ def test_missing_or_garbled_run_fails(tmp_path):
     for seed in (1, 2):
         write_post(sweep / "spec" / "mismatch" / f"typ_sample_{seed}", 90.0 + seed, 90.0)
     write_post(out / "pairs" / "typ_sample_1", 90.0, 90.0)
-    with pytest.raises(GroupError, match="cannot read"):
+    with pytest.raises(GroupError, match="no figure"):
         mm_groups.spreads(str(sweep), str(out), "typ")
     (out / "pairs" / "typ_sample_2").mkdir(parents=True)
     (out / "pairs" / "typ_sample_2" / "post.log").write_text("q_lag_deg = 9O.1\nq_lag_tank_deg = 90\n")
-    with pytest.raises(GroupError, match="lacks"):
+    with pytest.raises(GroupError, match="no figure q_lag_deg"):
         mm_groups.spreads(str(sweep), str(out), "typ")

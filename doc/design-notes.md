@@ -608,7 +608,7 @@ same seeds in each run of a group.
 
 ## Head source against the supply (pushing, RC-3)
 Design runs on the extracted core with its head source replaced by the leaf's schematic (hybrid), the
-head_src and head_loop design benches and scratch decks on signoff's corner headers.
+head_src design bench (and, on branch headsrc-pin-wip, head_loop) and scratch decks on signoff's corner headers.
 - **The rise was split first.** benches/head_src.sp (the head source alone, outputs held at 0.58 V) at
   slow: with the benches' sink the head current rises 6.68% from 1.08 to 1.32 V, with an ideal 50 uA
   1.42%: the reference's share is 5.25% and the output's own 1.42% (typ 5.82% in all, 1.50% own; fast
