@@ -71,9 +71,11 @@ means that everything that failed is on signoff/pending.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-25 (`.ci/run`: `make test`, both
-configurations, typ / slow / fast corners, 10 fixed mismatch seeds); the transistor figures are the
-same as those of the earlier run klu1 to the last digit shown. The core (qvco_core: pairs, coupling,
+The figures below come from the clean-clone CI run of 2026-12-25 12:11 (`.ci/run` on commit 9423cc2:
+`make test`, both configurations, typ / slow / fast corners, 10 fixed mismatch seeds); the transistor
+figures other than the function row's swing, now read from the settled levels, are the same as those
+of the morning's run to the last digit shown, and the model's differ in the last digit, as its
+comparison runs were cut from 24 to 16 ns. The core (qvco_core: pairs, coupling,
 varactors, bank, head source) is the **extracted layout** (Magic, capacitance only, its fingers
 grouped as the schematic's instances); the buffers, the detector and the sequencer's cells are
 **schematic** (not drawn), and the inductors are the lumped ind_q10. signoff labels every row "on the
@@ -89,14 +91,14 @@ from its **Icarus** benches and the **stock OpenROAD flow**. The datasheet is do
 | band_coverage: best code's margin to 2400 and 2483.5 MHz | >= 0 MHz | 31.9 (code 4) | 34.4 (code 4) | 28.8 (code 6) | transistors | met |
 | pushing: largest neighbour slope, 1.08 to 1.32 V | <= 5 MHz/V | 6.69 | 9.93 | 4.14 | transistors | **missed**, pending |
 | wake_time: WAKE to 90% amplitude and 90 +- 5 deg | <= 300 ns | 125.5 | 125.9 | 94.0 | transistors, wake_seq in Icarus | met |
-| function: output swing, differential pp over 2 VDD | >= 0.8 | 1.08 | 1.10 | 1.04 | transistors | met |
+| function: output swing from the settled high and low levels, over 2 VDD (peak-to-peak, overshoot included, beside it) | >= 0.8 | 0.999 (1.077) | 1.005 (1.097) | 1.000 (1.045) | transistors | met |
 | function_typ: frequency after wake, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2442.1 | | | transistors | met (typ row) |
 | supply_current: running, 1.2 V | <= 8 mA | 5.82 | | | transistors | met (typ row) |
 | idle_current: disabled, reference powered | <= 2 uA | | | 1.43 | transistors | met (fast row) |
 | buffer_stability: self-bias loop phase margin | >= 60 deg | 88.1 | 89.4 | 87.7 | transistors | met |
-| phase_noise: at 1 MHz offset | <= -106 dBc/Hz | -120.0 | -120.3 | -119.6 | model (estimate) | met |
+| phase_noise: at 1 MHz offset | <= -106 dBc/Hz | -120.0 | -120.4 | -119.6 | model (estimate) | met |
 | phase_noise_stretch: at 1 MHz offset | <= -114 dBc/Hz | -120.0 | | | model (estimate) | met (stretch, typ) |
-| model_frequency: the model's largest error over seven points (codes 0, 4, 7; Vtune 0.2, 1.0 V and code 4 at 0.6 V) | <= 1% | 0.442 | 0.341 | 0.398 | model against transistors | met |
+| model_frequency: the model's largest error over seven points (codes 0, 4, 7; Vtune 0.2, 1.0 V and code 4 at 0.6 V) | <= 1% | 0.429 | 0.319 | 0.394 | model against transistors | met |
 | seq_bench: failures of the self-checking bench | 0 | 0 (162,818 checks) | | | Icarus | met |
 | seq_reset: unknown outputs after reset | 0 | 0 | | | Icarus | met |
 | seq_routed: violations after routing | 0 | 0 (13 density markers, not counted: see below) | | | OpenROAD flow, kit's KLayout deck | met |
@@ -144,3 +146,4 @@ design runs: doc/mismatch.md, doc/mismatch_groups.md (the spread by group), doc/
 | 2026-12-24, 100-seed mismatch sweep recorded (no circuit change) | 2940 s (49.0 min) on 8 cores, over the 30-minute aim: the macro's spec check 2427 s, qvco_core's 450 s; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (8 of 19 spec rows met, the same figures as the Results table); qvco_core SIGNOFF PASS |
 | 2026-12-24, KLU solver, shorter wake and band runs, configurations side by side (no circuit change) | 1798 s (30.0 min) on 8 cores, within the 30-minute aim by 2 s: the macro's spec check 1757 s (signoff starts the runs in the rows' order, so the wake runs begin about 900 s in and end last), qvco_core's 205 s beside it; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (8 of 19 spec rows met, the figures of run klu1); qvco_core SIGNOFF PASS |
 | 2026-12-25, the model, the sequencer's sign-off and the datasheet | 2660 s (44.3 min) on 8 cores, over the 30-minute aim; summed CPU time of make test 18,171 s (303 CPU-minutes: 18,075 s user, 96 s system), over the 200 CPU-minutes that a 2-core runner can pay in 100 minutes. Cause: the model bench, started last in the rows' order, runs three ngspice processes for 7 to 8 minutes a corner (about 18 CPU-minutes a corner), and its planted fault runs it again at every corner (faults check 620 s): about 110 CPU-minutes and the last 25 minutes of the wall time; the macro's spec check took 1981 s, qvco_core's 269 s. An earlier clean-clone run of this landing's circuits took 2603 s and 288 CPU-minutes with the same figures; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (17 of 19 spec rows met: phase_error_mismatch and pushing pending), faults 3 of 3 caught; qvco_core SIGNOFF PASS (its layout fault caught) |
+| 2026-12-25, the quadrature spread by group, the finger-by-finger check, the settled swing (RC-7); no circuit change signed | 2580 s (43.0 min) on 8 cores, over the 30-minute aim; summed CPU time of make test 17,961 s (299 CPU-minutes: 17,866 s user, 95 s system), over the 200 CPU-minutes. Cause as at the last landing: the spec check (1994 s) and the faults check (534 s, the model's planted fault rerunning the model bench at three corners); with the model's comparison runs cut from 24 to 16 ns the wall time fell 80 s and the faults check 86 s from the last landing, and the CPU time 210 s (the runs were not timed apart). The first clean-clone run of this landing (commit 3d404fc, the head mirror split into eight instances a side) failed: the macro's slow operating point did not land under KLU in wake and the model's drive run; the split was withdrawn | berthquad SIGNOFF OPEN (17 of 19 spec rows met: phase_error_mismatch and pushing pending), faults 3 of 3 caught; qvco_core SIGNOFF PASS (its layout fault caught) |
