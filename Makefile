@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES   := xcore varactor capbank headsrc buffer detector
+LEAVES   := xcore varactor capbank headsrc buffer detector bankdrv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))

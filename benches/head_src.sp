@@ -2,10 +2,13 @@ head_src: head current against the supply, bench sink against an ideal 50 uA (de
 * ---------------------------------------------------------------------------------------------------
 * head_src.sp : head current and IREF over 1.08 to 1.32 V
 * ---------------------------------------------------------------------------------------------------
-* Two head sources (schematic leaf) on one supply, outputs held at 0.58 V (the cores' head node): one
-* fed by the benches' NMOS mirror sink (benches/macro_fixture.spice), one by an ideal 50 uA. The
-* ideal copy's rise is the output's own share; the difference is the reference's. This bench sweeps
-* the supply itself and ignores {vdd}.
+* Two head sources (schematic leaf) on one supply, outputs held at vhead (the cores' head node: 0.58 V
+* at typ, 0.73 V in the macro at slow), one fed by the benches' NMOS mirror sink
+* (benches/macro_fixture.spice), one by an ideal 50 uA. The ideal copy's rise is the output's own
+* share; the difference is the reference's. This bench sweeps the supply itself and ignores {vdd}.
+
+* head node
+.param vhead=0.58
 
 * supply
 vdd_src vdd 0 1.2
@@ -19,15 +22,15 @@ xmr0     nref nref 0 0 sg13_lv_nmos w=16u l=4u ng=2 m=1
 xmr1     sk   nref 0 0 sg13_lv_nmos w=16u l=4u ng=2 m=1
 vsk      irs  sk   0
 xhs      vdd 0 irs en hsi hsq hsd headsrc
-vhsi     hsi 0 0.58
-vhsq     hsq 0 0.58
+vhsi     hsi 0 {vhead}
+vhsq     hsq 0 {vhead}
 vhsd     hsd 0 0.3
 
 * ideal sink
 iid      iri  0 50u
 xhi      vdd 0 iri en hii hiq hid headsrc
-vhii     hii 0 0.58
-vhiq     hiq 0 0.58
+vhii     hii 0 {vhead}
+vhiq     hiq 0 {vhead}
 vhid     hid 0 0.3
 
 .control

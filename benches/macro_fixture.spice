@@ -4,6 +4,16 @@
 .include ../spice/qvco_core.spice
 .include ../spice/berthquad.spice
 
+* solver pivots
+* KLU accepts a pivot down to pivrel times its column's largest entry (1e-3 by default), with no
+* absolute floor. At slow the macro has rows held by leakage alone (head nodes, wells and coupling
+* nets in sleep, the kick node, the NQS rows of the rfmode=1 devices): at 1e-3 direct Newton, gmin
+* and source stepping failed and the operating point fell to ngspice's transient fallback; at 3e-3
+* it landed by gmin stepping. A tenth, for margin, lands every slow, typical and fast operating
+* point by gmin stepping, at Sparse's solution (doc/design-notes.md, "KLU and the slow operating
+* point").
+.option pivrel=0.1
+
 * supplies
 * The macro's own supply is vdd_src; the pin logic (vddl) and the reference (vddr) have their own,
 * so that i(vdd_src) is the macro's current alone.

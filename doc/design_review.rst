@@ -241,20 +241,24 @@ in ``doc/``.
      - Pushing comes mostly from IREF, not from the head output (the pin sits at 0.28 V at slow and
        follows VDD, where the bench's sink is not saturated).
      - high
-     - Open. The rise is split (slow: 6.68% with the benches' sink, 1.42% with an ideal 50 uA);
-       three head sources holding the pin at a ground-referenced level were run and none is signed
-       (pushing at slow 5.03, 5.36 and 7.20 MHz/V on the extracted core with the leaf's head source;
-       less head-current rise gave more pushing, and the head node at 0.73 V leaves the output
-       cascode in triode at 1.08 V; ``doc/design-notes.md``).
-     - benches/head_src.sp at every corner (design bench); pushing at every corner in CI, in
-       ``signoff/pending``.
+     - Open in part. The rise is split (slow: 6.68% with the benches' sink, 1.42% with an ideal
+       50 uA), and the push deck split by source: every term acts through the tank amplitude, and
+       the band switch's gate level, which followed the pins' supply, was the largest term (5.48
+       MHz/V alone at slow). The band driver (``xschem/bankdrv.sch``) now sets that level from two
+       NMOS Vgs: pushing 6.04 / 4.38 / 3.37 MHz/V at slow / typ / fast in scratch runs, against
+       9.93 / 6.69 / 4.14. The pin still follows VDD; no plain NMOS mirror reaches the datasheet's
+       460 kOhm, and the three head sources that hold the pin are not signed
+       (``doc/design-notes.md``).
+     - benches/head_src.sp (head node as a parameter) and benches/bankdrv.sp (design benches);
+       pushing at every corner in CI, in ``signoff/pending``.
    * - RC-4
      - I Q | Q I rows lose the I-to-Q mirror: no isometry maps I's tank and X nets onto Q's.
      - medium
-     - Open. A first interleaved cut (rows I Q | Q I over Q I | I Q, every device in halves) is DRC
-       and LVS clean but takes 61,053 um2, adds about 105 fF a tank node and leaves I against Q at
-       0.46 / 0.68 fF; it is not signed (``doc/design-notes.md``). The signed mirror-image core reads
-       I against Q 0.006 / 0.054 fF.
+     - Open. Two interleaved cuts (rows I Q | Q I over Q I | I Q, every device in halves) are DRC
+       and LVS clean and not signed: the first takes 61,053 um2 and leaves I against Q at 0.46 /
+       0.68 fF; the second 49,672 um2 with I against Q 0.015 / 0.099 fF and P against N 0.131 /
+       0.046 fF, but 248 fF of wiring a tank node and a lag of 97.47 deg at typ
+       (``doc/design-notes.md``). The signed mirror-image core reads I against Q 0.006 / 0.054 fF.
      - ``layout/net_caps.py`` on signoff's extraction (tests in ``tests/test_net_caps.py``);
        core_centroid stays in ``signoff/pending``.
    * - RC-5

@@ -1,8 +1,11 @@
 * ---------------------------------------------------------------------------------------------------
-* blocks.spice : the core, buffers and detector with ammeters on every tank pin
+* blocks.spice : the core, band drivers, buffers and detector, tank pins metered
 * ---------------------------------------------------------------------------------------------------
 * The deck that includes this sets .param en_core, en_buf, code and vtune, and drives tip, tin, tqp, tqn.
 .include @PINS@
+
+* solver pivots, as benches/macro_fixture.spice (the slow operating point lands by gmin stepping)
+.option pivrel=0.1
 
 * supplies, reference sink and tune, as the macro's fixture
 vdd_src  vdd  0 {vdd}
@@ -14,7 +17,8 @@ xmr1 iref nref 0 0 sg13_lv_nmos w=16u l=4u ng=2 m=1
 vtune_src vtune 0 {vtune}
 
 * blocks, each tank pin through its own ammeter
-xqvco vdd 0 iref en_core b0 b1 b2 vtune cip cin cqp cqn idet qvco_core
+xbd vdd 0 en_core bp b0 b1 b2 g0 g1 g2 bankdrv
+xqvco vdd 0 iref en_core g0 g1 g2 vtune cip cin cqp cqn idet qvco_core
 xbip vdd 0 bip en_core en_buf oip fbip fbip bn bp buffer
 xbin vdd 0 bin en_core en_buf oin fbin fbin bn bp buffer
 xbqp vdd 0 bqp en_core en_buf oqp fbqp fbqp bn bp buffer

@@ -1,10 +1,16 @@
 * ---------------------------------------------------------------------------------------------------
-* berthquad.spice : the analog macro, core, inductors, buffers, detector
+* berthquad.spice : the analog macro, core, inductors, buffers, detector, band drivers
 * ---------------------------------------------------------------------------------------------------
 .subckt berthquad VDD VSS IREF EN_CORE EN_BUF B0 B1 B2 VTUNE OIP OIN OQP OQN AMP_OK
 
+* band switch gates
+* The on switches' gate level comes from bankdrv (two NMOS Vgs, fed from the buffers' BP line), not
+* from the B pins' logic high: their on-resistance, the bank's loss and so the tank's amplitude do not
+* follow the supply.
+XBD VDD VSS EN_CORE BP B0 B1 B2 G0 G1 G2 bankdrv
+
 * core
-XQVCO VDD VSS IREF EN_CORE B0 B1 B2 VTUNE IP IN QP QN IDET qvco_core
+XQVCO VDD VSS IREF EN_CORE G0 G1 G2 VTUNE IP IN QP QN IDET qvco_core
 
 * inductors, centre taps at VSS
 XLI IP IN VSS ind_q10

@@ -18,7 +18,8 @@ mismatch.
                                         | HEAD_I              | HEAD_Q            | IDET
             QP,QN --cmim+rppd--> wells [xcore I]   IN,IP --cmim+rppd--> wells [xcore Q]
                                      IP    IN                       QP    QN
-                     varactor I (VTUNE) + capbank I (B2..B0)   varactor Q + capbank Q
+                     varactor I (VTUNE) + capbank I            varactor Q + capbank Q
+            B2..B0 --> [bankdrv: switch gates at two NMOS Vgs, not at VDD] --> both capbanks
                      ind_q10 I, centre tap at VSS              ind_q10 Q, centre tap at VSS
             [buffer] x4 (EN_BUF): IP IN QP QN --> OIP OIN OQP OQN --> mixer switch gates
             [detector]: rectifier on IP IN QP QN, 5T comparator, gated by EN_CORE --> AMP_OK
@@ -29,13 +30,13 @@ mismatch.
 
 | where | what |
 |---|---|
-| xschem/ | the six leaf cells, one a file: xcore, varactor, capbank, headsrc, buffer, detector |
+| xschem/ | the seven leaf cells, one a file: xcore, varactor, capbank, headsrc, buffer, detector, bankdrv |
 | spice/ | upper levels: qvco_core.spice (the drawn core), berthquad.spice (the macro, with the tank wiring outside the core); ind_q10.spice, the lumped Q = 10 inductor (not a kit device) |
 | layout/ | qvco_core.tcl (the core, drawn by Magic from the script's constants), fixgds.py (layers Magic leaves off poly resistors), merge_fingers.py (the extracted core's fingers grouped as the schematic's instances), well_junctions.py (the pair wells' junctions for the well design run), snap.py (the layout picture) |
 | rtl/wake_seq.sv | the wake-up sequencer |
 | flow/ | the sequencer through the stock OpenROAD flow: run.sh (the seq_flow bench), config.mk, constraint.sdc, corner_slack.tcl (setup and hold slack a corner), parse_reports.py (the flow's figures) |
 | model/ | the phase-noise and frequency model: qvco.py (the equations), bench.py (the model bench), the block decks it fills (op, drive, noise, resistors, kinds, point, inject), isf_check.py (`make isf-check`) |
-| benches/ | plain ngspice decks: one a row's bench (quad, band, push, wake, idle, buf_loop, core), design benches (buf_cin, wake_noise, mismatch, skew, varactor_cv, load_c, buf_mm, iref_pin, tuning), the shared fixture; measure.py, the one measurement module; sweep_table.py, the sweeps' tables; seq_tb.sv and seq_reset.sv with their scripts, the sequencer's Icarus benches |
+| benches/ | plain ngspice decks: one a row's bench (quad, band, push, wake, idle, buf_loop, core), design benches (buf_cin, wake_noise, mismatch, skew, varactor_cv, load_c, buf_mm, iref_pin, tuning, head_src, startup_gain, bankdrv), the shared fixture; measure.py, the one measurement module; sweep_table.py, the sweeps' tables; seq_tb.sv and seq_reset.sv with their scripts, the sequencer's Icarus benches |
 | signoff/ | berthquad.limits.toml (the locked rows, a byte-equal copy), berthquad.toml (the macro: cells, benches, the model and sequencer benches, circuit and logic faults), qvco_core.toml (the drawn core: DRC, LVS, extraction, area, layout fault), sweeps/ (mismatch, crossings and tuning, run outside CI), pending (the open items) |
 | tests/ | pytest tests of benches/measure.py, benches/sweep_table.py, the model, the flow's report parser, doc/curves.py and the layout scripts; tests/cases/ holds inputs written for them; tests/faults/ the planted faults (patches applied to a copy) |
 | doc/ | datasheet.md, design_review.rst (the review table), design-notes.md (design failures, cause and fix), model.md (the model and its ISF check), mismatch.md, crossings.md and tuning.md (sweep records), ripple.md; curves.py draws the datasheet's PNGs (`make datasheet`); qvco_core_layout.png (`make layout-png`) |

@@ -10,13 +10,15 @@ Two PMOS-only cross-coupled LC cores, their tanks centred at ground, lock in qua
 Each cross-coupled PMOS sits in its own n-well, biased from its core's head node through rhigh and driven
 through cap_cmim and a series rppd from the other core's tank, so Q lags I with no coupling transistor.
 A cascoded PMOS head source feeds both cores from a 50 uA reference. Inversion-mode PMOS varactors tune
-each tank from VTUNE, and a 3-bit cap_cmim bank (B2..B0) selects the band. Self-biased inverter buffers
+each tank from VTUNE, and a 3-bit cap_cmim bank (B2..B0) selects the band; its NMOS switches take
+their gate level from a band driver (two NMOS Vgs, about 0.84 to 0.94 V), not from VDD, so that their
+loss and the tank's amplitude do not follow the supply. Self-biased inverter buffers
 drive the mixer loads, an amplitude detector raises AMP_OK once the tanks have swung up, and the
 wake-up sequencer (wake_seq, 32 MHz) enables the cores, releases the buffers on AMP_OK and raises
 TIMEOUT if the flag has not come 16 clocks after the cores were enabled.
 
 The core (pairs, coupling, varactors, bank, head source) is drawn and extracted. The buffers, the
-detector and the sequencer's cells are schematic, and the tank inductors are lumped models with a Q of
+detector, the band driver and the sequencer's cells are schematic, and the tank inductors are lumped models with a Q of
 10 that the integrator provides.
 
 ## 2. Pins
@@ -53,6 +55,9 @@ most 1%. A sink that does not meet this adds its own current change to the pushi
 benches use a 1:1 sg13_lv_nmos mirror (16u/4u), which is not saturated at slow. The head output's own
 resistance explains about 1.7% of the 5.8% rise at typ and the reference current the rest
 (doc/design_review.rst, RC-3), so most of the pushing (sections 5 and 9) comes through the IREF pin.
+No plain NMOS mirror of this kit meets that statement: 1:1 mirrors from 16u/4u to 64u/16u reach 90
+to 195 kOhm at 50 uA (doc/design-notes.md, "Band switch gate level"). The reference branch must hold
+the pin at a level that does not follow the supply; that is open (section 9).
 
 The sequencer has the following ports.
 

@@ -635,10 +635,23 @@ head_src design bench (and, on branch headsrc-pin-wip, head_loop) and scratch de
   all in the 1.08 to 1.14 V step. Not fixed: none of the three is signed (each adds 17 devices to
   draw, and none meets 5 MHz/V at slow). Next: head_src with the head node at the macro's own level at
   each corner, the output stack's headroom at slow, and push's plateaus settled before they are read.
-- **KLU and the slow operating point.** Under KLU the macro's operating point at slow fails direct
-  Newton at the middle node of a coupling rppd of the extracted core (before any head-source node),
-  and gmin and source stepping fail; only ngspice's transient fallback lands, and whether it does
-  varies between near-identical decks. Sparse converges by gmin stepping.
+- **KLU and the slow operating point.** Direct Newton fails in every macro deck at every corner, under
+  KLU and Sparse alike: the kit's OSDI devices take their Newton steps without limiting, so a current
+  into a node whose devices are off at the zero start sends it to NaN (the fixture's 50 uA reference
+  into its 16u/4u diode alone does so at slow). The operating point therefore rests on gmin stepping,
+  and as gmin steps down some rows are held only by leakage or rshunt (head nodes, wells, X nets and
+  coupling middles in sleep, the kick node, the NQS rows of the rfmode=1 devices). KLU accepts a pivot
+  down to pivrel times its column's largest entry (1e-3 by default) with no absolute floor: at slow,
+  gmin and source stepping then failed and only ngspice's transient fallback was left, which landed or
+  not between near-identical netlists. The column KLU names as singular moves with the netlist (a
+  coupling rppd's internal node, then xhs_kk, then iref as the poly resistors were made ideal), so it
+  is not the cause. Runs (op alone, cut from signoff's wake deck at slow, 18 decks: signed and split
+  head mirror, sleep and running, three corners): 1 GOhm leakers on the 37 leakage-held nodes landed
+  the sleep deck only by source stepping and not the running one; rfmode=0 everywhere landed it (not
+  allowed); pivrel 1.5e-3 landed the running deck, 3e-3 four slow decks, 1e-2 and 0.1 all 18 by gmin
+  stepping, at Sparse's solution within 16 uV. Fix: `.option pivrel=0.1` in benches/macro_fixture.spice
+  and model/blocks.spice. Wake at slow 125.9 ns and quad at typ (lag 89.970 / 90.208 / 90.212 deg) as
+  before; the split head mirror's wake at slow, which failed in CI, runs (125.91 ns).
 
 ## Head source drawn into the core (branch headsrc-pin-wip, not signed)
 - **The reference row could not hold its caps beside the new devices.** With C1, C2 and the new kick
@@ -662,4 +675,76 @@ head_src design bench (and, on branch headsrc-pin-wip, head_loop) and scratch de
   operating point under KLU lands only through ngspice's transient fallback (section "Head source
   against the supply"), and it did not land with this netlist. Fix for now: the split is withdrawn and
   the signed core keeps the netlist of the last green run; the split returns with a converging slow
-  operating point.
+  operating point. With the fixture's pivrel (section "Head source against the supply") its wake at
+  slow runs (125.91 ns); the model's drive run at slow and the full sign-off with the split are not
+  yet run, so the split stays out of the signed core.
+
+## Pushing split by source
+Scratch copies of signoff's push deck (extracted core, 2026-12-25 afternoon, folders
+build/work/push/), each one supply or one source changed, the rest as signed; figures are the
+frequency steps between the push bench's plateaus (MHz per 60 mV step, 1.08 to 1.32 V), read by
+benches/measure.py's push.
+- **Every term acts through the amplitude.** With the supplies held at 1.2 V and IREF stepped by 1% a
+  plateau (slow), the frequency falls 0.31 to 0.32 MHz for each 1% of head current; with the four
+  buffers replaced by 40 fF and the detector removed it falls 0.33 to 0.34 MHz: the conversion lies in
+  the core (tank amplitude into the varactor's and the pair's large-signal C; the thick varactor sits on
+  its C-V step at Vtune 0.6 V), not in the loads. Anything that moves the tank's amplitude with the
+  supply therefore pushes, about 0.013 of df/f for each unit of dA/A at slow.
+- **The band switch's gate drive is the largest single term.** The on switch of band bit 2 takes its
+  gate from the B2 pin, at the logic supply: its on-resistance falls with the supply, the bank's loss
+  with it (.ac of the capbank at slow, bit 2 on: 89.0 to 65.7 uS over 1.08 to 1.32 V, while its C moves
+  0.1 fF), and the amplitude rises. Stepping only the band pins' supply: -0.33 / -0.24 / -0.18 / -0.14
+  MHz a step at slow (5.48 MHz/V alone), -0.21 / -0.15 / -0.12 / -0.09 at typ (3.41 MHz/V); the enable
+  pins alone: 1.04 MHz/V (slow, first step only).
+- **The rest splits into the core's supply and the buffers'.** Slow, all stepped: -0.60 / -0.50 / -0.48 /
+  -0.46 (9.93 MHz/V); buffers and detector held at 1.2 V: -0.53 / -0.46 / -0.44 / -0.42 (8.90); so the
+  buffers' own supply adds 0.04 to 0.06 a step and the core's supply (the head current) 0.17 to 0.28,
+  rising with the supply. Typ, all stepped: -0.40 / -0.36 / -0.36 / -0.34 (6.69).
+- **Fast, all stepped:** -0.25 / -0.22 / -0.21 / -0.22 (4.14 MHz/V).
+- **A ground-referenced level on the switch removes the band term.** With bit 2's switch nodes biased
+  at VDD - 1.0 V (an ideal source on its D nodes, scratch), so that the switch kept 1.0 V of gate drive,
+  slow read -0.36 / -0.16 / -0.14 / -0.14 MHz a step, but the plateaus drifted 0.15 MHz (the D nodes
+  settle through 45 kOhm of rhigh into the switch nodes after each step); a gate level that does not
+  follow the supply avoids that settling. Fix: bankdrv (next section).
+
+## Band switch gate level (bankdrv)
+- **The on switches' gate level now comes from two NMOS Vgs.** xschem/bankdrv.sch sits between the B
+  pins and the core: a copy of the buffers' constant-gm PMOS (about 14 / 20 / 29 uA at slow / typ /
+  fast) into two stacked NMOS diodes (4u/1u) sets VBH, and each bit's second inverter drives its
+  switch gate to VBH instead of to the pin's logic high; in sleep (EN_CORE low) VBH and the gates are
+  held at VSS. benches/bankdrv.sp: VBH 0.916 / 0.860 / 0.837 V at 1.08 V, moving 25 / 26 / 34 mV over
+  1.08 to 1.32 V (slow / typ / fast), against the 240 mV the gates moved before. The switch keeps about
+  the gate drive it had at slow and 1.08 V (0.92 against 1.08 V); at typ and fast it has less than it
+  had, so the on switch's loss rises there (not yet measured on the band rows).
+- **Pushing with bankdrv** (scratch copies of the push deck with a first cut of the driver, extracted
+  core, build/work/push/vP_*): slow -0.36 / -0.28 / -0.29 / -0.30 MHz a step (6.04 MHz/V, against
+  9.93), typ -0.26 / -0.23 / -0.24 / -0.25 (4.38, against 6.69), fast -0.20 / -0.17 / -0.16 / -0.17
+  (3.37, against 4.14). What is left at slow is the head current (about 0.28 MHz a step, the IREF pin
+  following VDD into the sink), the enable pins' level in the first step and the buffers' supply.
+- **A plain mirror cannot be the sink the datasheet asks for.** NMOS 1:1 mirrors at 50 uA, .dc of the
+  pin over its range at each corner (scratch, build/work/push/sink): 16u/4u 91 / 109 / 132 kOhm (slow /
+  typ / fast), 32u/8u 110 / 131 / 161, 48u/12u 122 / 146 / 180, 64u/16u 132 / 158 / 195: none reaches
+  the 460 kOhm of section 2 of the datasheet, and wider ones lose resistance faster than they gain
+  compliance. The pin itself must stop following VDD (the head source's reference branch, inside the
+  drawn core), which is where the pushing at slow is left.
+
+## Common-centroid core, second cut (not signed)
+- **Shared channels and MIM over devices brought the box to 49,672 um2, not 40,000.** The second cut
+  (every device in halves, rows I Q | Q I over Q I | I Q, each core's tracks grouped in a channel with
+  a VSS shield between, bank and reference nets on local Metal4 trunks, the fixed caps as plates over
+  the head-mirror halves and C1 over the reference row) is DRC and LVS clean, catches its planted well
+  fault and passes the core row (vi_pp 1.345 / 1.305 / 1.354 V), but takes 204.52 x 242.87 um: device
+  bands 129.3 um of the height, channels 104.8 um (26 tank slots and 17 VSS slots), spine 53.5 um
+  wide. Reaching 40,000 would take 47 um less height (about a row pair with its channels) or 40 um less
+  width. Cause: each side of the spine carries both cores' tank nets, and each tank net two trunks.
+- **Matched but heavy, and the lag moved.** Tank wiring 248.06 / 248.19 / 248.05 / 248.09 fF (IP IN QP
+  QN; the signed core 146.5 / 144.7 / 146.5 / 144.7), I against Q 0.015 / 0.099 fF, P against N 0.131 /
+  0.046 fF (net_caps.py), X nets 9.25 / 9.22 fF; the core row runs about 65 MHz low (2286 against
+  2353 MHz at typ), and the macro's lag is 97.47 deg at typ, Vtune 0.6 V (tanks 97.00). Runs with
+  couplings moved to ground point at core I's well net: its P-side well couples 4.80 fF to IN and 3.72
+  to IP, core Q's 4.87 to both; 1.07 fF added from core I's well to IP (and its image) took the lag
+  from 97.47 to 93.53 deg. The coupling caps are not I/Q images in P/N (core I's top plate is on QP,
+  core Q's on IN); not yet traced. Not fixed: the mirror-image core stays signed.
+- **The bank's series caps cost P against N.** XCB's bottom plate is on TN while XCA's top plate is on
+  TP: 5 to 7 fF of P-N difference that the cut had to trim; swapping XCB's terminals in the capbank
+  schematic would remove it.
