@@ -220,8 +220,9 @@ in ``doc/``.
        head source 0.49, pairs 1.30, thin varactor 1.32, thick varactor 0.90, bank and resistors
        0.18, buffers 1.56 at the outputs), beside the model's sum; the MIM floor and what would take
        it under 0.5 deg are recorded. The head mirror's outputs as eight instances of five fingers a side
-       brought the head group to 0.21 deg, but are not signed: with them the macro's operating point
-       at slow failed under KLU in CI (wake and model). The 1.0 deg budget is not met: phase_error_mismatch stays in ``signoff/pending``.
+       brought the head group to 0.21 deg; withdrawn once when the macro's operating point at slow
+       failed under KLU in CI, they are signed again with the fixture's solver pivot (pivrel 0.1:
+       the slow operating point lands by gmin stepping). The 1.0 deg budget is not met: phase_error_mismatch stays in ``signoff/pending``.
      - ``make mismatch-groups`` (benches/mm_groups.py, its tests in ``tests/test_mm_groups.py``),
        recorded in ``doc/mismatch_groups.md``; ``make mismatch`` at typ and slow
        (``doc/mismatch.md``, the signed core); phase_error_mismatch in CI.

@@ -37,24 +37,12 @@ C {lab_pin.sym} 2130 0 0 0 {name=l12 sig_type=std_logic lab=ENd}
 C {lab_pin.sym} 2170 30 0 1 {name=l13 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 2170 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {M9: branch cut in sleep: IREF rests at VSS and draws nothing. NMOS: the pin side sits at 0.28 V at slow, where a PMOS with its gate at VSS would not conduct} 2220 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=M3 l=0.2u w=320u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 290 0 1 {name=l15 sig_type=std_logic lab=SI}
-C {lab_pin.sym} 180 260 0 0 {name=l16 sig_type=std_logic lab=GO}
-C {lab_pin.sym} 220 230 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 260 0 1 {name=l18 sig_type=std_logic lab=VDD}
-T {M3: 40 units of M1: 2.0 mA to HEAD_I, 8 um fingers as M1; 1.75 mA left the tank at 0.57 V at slow once the varactors carried their RF loss} 270 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 260 0 0 {name=M4 l=0.2u w=480u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 290 0 1 {name=l19 sig_type=std_logic lab=HEAD_I}
 C {lab_pin.sym} 830 260 0 0 {name=l20 sig_type=std_logic lab=CB}
 C {lab_pin.sym} 870 230 0 1 {name=l21 sig_type=std_logic lab=SI}
 C {lab_pin.sym} 870 260 0 1 {name=l22 sig_type=std_logic lab=VDD}
 T {M4: cascode, 40 units of M2; L 0.2u: gate C on CB sets the wake tail, rout about 7 kOhm at typ} 920 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=M5 l=0.2u w=320u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 290 0 1 {name=l23 sig_type=std_logic lab=SQ}
-C {lab_pin.sym} 1480 260 0 0 {name=l24 sig_type=std_logic lab=GO}
-C {lab_pin.sym} 1520 230 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 260 0 1 {name=l26 sig_type=std_logic lab=VDD}
-T {M5: 40 units of M1: 2.0 mA to HEAD_Q} 1570 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2150 260 0 0 {name=M6 l=0.2u w=480u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2170 290 0 1 {name=l27 sig_type=std_logic lab=HEAD_Q}
 C {lab_pin.sym} 2130 260 0 0 {name=l28 sig_type=std_logic lab=CB}
@@ -133,3 +121,87 @@ C {lab_pin.sym} 180 1300 0 0 {name=l74 sig_type=std_logic lab=KK}
 C {lab_pin.sym} 220 1270 0 1 {name=l75 sig_type=std_logic lab=KD}
 C {lab_pin.sym} 220 1300 0 1 {name=l76 sig_type=std_logic lab=VDD}
 T {M17: kick diode: shares charge until CB - KK = Vth, so it stops above the cascode gate level at every corner, no overshoot} 270 1230 0 0 0.2 0.2 {}
+T {mirror outputs} 0 2440 0 0 0.3 0.3 {}
+T {M3 and M5 are eight instances of five fingers each (merge_fingers shares the 40 drawn fingers over them): the kit draws its 2 nm length offset once an instance, so one 320u instance moved one core's current by 1%.} 0 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2600 0 0 {name=M3A l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2630 0 1 {name=l139 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 180 2600 0 0 {name=l140 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 220 2570 0 1 {name=l141 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 2600 0 1 {name=l142 sig_type=std_logic lab=VDD}
+T {M3A to M3H: HEAD_I mirror, 2.0 mA in all} 270 2530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 2600 0 0 {name=M3B l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 2630 0 1 {name=l143 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 830 2600 0 0 {name=l144 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 870 2570 0 1 {name=l145 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 870 2600 0 1 {name=l146 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2600 0 0 {name=M3C l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2630 0 1 {name=l147 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 1480 2600 0 0 {name=l148 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 1520 2570 0 1 {name=l149 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 2600 0 1 {name=l150 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 2600 0 0 {name=M3D l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2170 2630 0 1 {name=l151 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 2130 2600 0 0 {name=l152 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 2170 2570 0 1 {name=l153 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2170 2600 0 1 {name=l154 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2860 0 0 {name=M3E l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2890 0 1 {name=l155 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 180 2860 0 0 {name=l156 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 220 2830 0 1 {name=l157 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 2860 0 1 {name=l158 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 2860 0 0 {name=M3F l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 2890 0 1 {name=l159 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 830 2860 0 0 {name=l160 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 870 2830 0 1 {name=l161 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 870 2860 0 1 {name=l162 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2860 0 0 {name=M3G l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2890 0 1 {name=l163 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 1480 2860 0 0 {name=l164 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 1520 2830 0 1 {name=l165 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 2860 0 1 {name=l166 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 2860 0 0 {name=M3H l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2170 2890 0 1 {name=l167 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 2130 2860 0 0 {name=l168 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 2170 2830 0 1 {name=l169 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2170 2860 0 1 {name=l170 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3120 0 0 {name=M5A l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3150 0 1 {name=l171 sig_type=std_logic lab=SQ}
+C {lab_pin.sym} 180 3120 0 0 {name=l172 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 220 3090 0 1 {name=l173 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 3120 0 1 {name=l174 sig_type=std_logic lab=VDD}
+T {M5A to M5H: HEAD_Q mirror} 270 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 3120 0 0 {name=M5B l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 3150 0 1 {name=l175 sig_type=std_logic lab=SQ}
+C {lab_pin.sym} 830 3120 0 0 {name=l176 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 870 3090 0 1 {name=l177 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 870 3120 0 1 {name=l178 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3120 0 0 {name=M5C l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3150 0 1 {name=l179 sig_type=std_logic lab=SQ}
+C {lab_pin.sym} 1480 3120 0 0 {name=l180 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 1520 3090 0 1 {name=l181 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 3120 0 1 {name=l182 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 3120 0 0 {name=M5D l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2170 3150 0 1 {name=l183 sig_type=std_logic lab=SQ}
+C {lab_pin.sym} 2130 3120 0 0 {name=l184 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 2170 3090 0 1 {name=l185 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2170 3120 0 1 {name=l186 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3380 0 0 {name=M5E l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3410 0 1 {name=l187 sig_type=std_logic lab=SQ}
+C {lab_pin.sym} 180 3380 0 0 {name=l188 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 220 3350 0 1 {name=l189 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 3380 0 1 {name=l190 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 3380 0 0 {name=M5F l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 3410 0 1 {name=l191 sig_type=std_logic lab=SQ}
+C {lab_pin.sym} 830 3380 0 0 {name=l192 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 870 3350 0 1 {name=l193 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 870 3380 0 1 {name=l194 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3380 0 0 {name=M5G l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3410 0 1 {name=l195 sig_type=std_logic lab=SQ}
+C {lab_pin.sym} 1480 3380 0 0 {name=l196 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 1520 3350 0 1 {name=l197 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 3380 0 1 {name=l198 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 3380 0 0 {name=M5H l=0.2u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2170 3410 0 1 {name=l199 sig_type=std_logic lab=SQ}
+C {lab_pin.sym} 2130 3380 0 0 {name=l200 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 2170 3350 0 1 {name=l201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2170 3380 0 1 {name=l202 sig_type=std_logic lab=VDD}

@@ -178,7 +178,7 @@ every other instance (20 seeds, extracted core, typ, Vtune 0.6 V;
 | contributor | instances | model, sigma (deg) | transistors, group alone, tank lag sigma (deg) | budget (deg) |
 |---|---|---|---|---|
 | MIM: fixed, bank and coupling caps | 24 | 0.39 | 0.51 | 0.5 (the kit's floor) |
-| head source | 25 | not modelled | 0.49 | 0.2 |
+| head source | 25 (39 since its output devices M3 and M5 became eight instances a side) | not modelled | 0.49 (0.21 on 8 seeds with the split, doc/mismatch_groups.md section 5) | 0.2 |
 | pair devices | 16 | 0.94 | 1.30 | 0.55 for pairs and varactor |
 | varactor, thin oxide | 32 | 1.45 | 1.32 | (above) |
 | varactor, thick oxide | 16 | 0.67 | 0.90 | (above) |

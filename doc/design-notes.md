@@ -154,6 +154,18 @@ four buffers. Scratch decks for the steps below were plain ngspice runs of the s
   fixed: none of these is signed. Next: the NAND's devices split into instances of the same total
   size (the once-an-instance length draw at 0.13u), then its gate area with FBO's edge held.
 
+- **Buffer offset, the NAND split: better at typ, worse at slow.** One-sigma moves of one device's
+  draw in one buffer (scratch, typ, loads' mismatch off; sigma over four buffers): MN1's threshold 0.81
+  deg, MPM's 2 nm length draw 0.67 (MID's rising edge: 1.5% of the stage's delay), MP1's length 0.56,
+  MNM's threshold 0.36, MP2's length 0.35, MNME 0.03, width draws under 0.012; root-sum-square 1.34
+  against 1.21 seeded. With MP1, MPM, MNM, MP2 and MN2 split into instances of the same total size (MP1
+  8 x 1.25u, MPM 10 x 1u, MNM 5 x 1.5u, MP2 6 x 2u, MN2 6 x 1u), MN1 3 x 4u/0.39u and MNME 15u, buf_mm
+  (30 seeds, typ) gave sigma 0.76 deg against 1.21, input C's move 0.10 fF at typ and 0.26 fF at slow
+  (against 0.35 / 0.34), loop margin 88.8 / 93.7 / 86.0 deg and idle 1.83 uA at fast; but at slow (10
+  seeds) sigma 2.01 against 1.20, MID bottoming at 0.21 to 0.26 V against 0.17 V and the lag still
+  drifting, and the split alone (no resizing) stopped toggling rail to rail at slow (1.25 to 1.53 V).
+  Cause of the slow corner's loss of swing not found. Not signed.
+
 ## Sequencer in the run
 - **'timestep too small' at the kit's flip-flop.** A maximum step of exactly 2 ps (or 4 ps) put a
   source's breakpoint on the step grid and left ngspice a 2.5e-24 s step. Fix: 1.99 ps, then 3.99 ps.
@@ -667,7 +679,7 @@ head_src design bench (and, on branch headsrc-pin-wip, head_loop) and scratch de
   point with KLU (gmin and source stepping fail) and runs with Sparse (vi_pp 1.456 V); the cause was
   not found. This, with pushing at slow, keeps this head source out of the signed core.
 
-## Head mirror split (not signed)
+## Head mirror split
 - **The macro's slow operating point failed under KLU with the split head mirror.** M3 and M5 as eight
   instances of five fingers each (head group alone 0.58 to 0.21 deg, doc/mismatch_groups.md) passed
   qvco_core's sign-off, but in the clean-clone CI run the wake bench at slow stopped with "Transient op
@@ -676,8 +688,8 @@ head_src design bench (and, on branch headsrc-pin-wip, head_loop) and scratch de
   against the supply"), and it did not land with this netlist. Fix for now: the split is withdrawn and
   the signed core keeps the netlist of the last green run; the split returns with a converging slow
   operating point. With the fixture's pivrel (section "Head source against the supply") its wake at
-  slow runs (125.91 ns); the model's drive run at slow and the full sign-off with the split are not
-  yet run, so the split stays out of the signed core.
+  slow runs (125.91 ns), and with the band driver as well wake at slow gives 126.84 ns, the model at
+  slow its figures (f_err 0.42%) and qvco_core SIGNOFF PASS: the split is signed again.
 
 ## Pushing split by source
 Scratch copies of signoff's push deck (extracted core, 2026-12-25 afternoon, folders

@@ -164,9 +164,11 @@ drawn fingers of each over the eight). The head group was rerun alone on the fir
 above, with the new extracted netlist put in place of the old one in each seed's cells.spice (the
 draws are not the same numbers as before, as the netlist's instances changed). The tank lag's sigma
 fell from 0.58 deg (the same 8 seeds before the split; 0.49 over 20) to 0.21 deg, against the head
-source's 0.2 deg budget, and its mean moved from 89.71 to 90.01 deg. The split is not signed: in the
+source's 0.2 deg budget, and its mean moved from 89.71 to 90.01 deg. The split was first withdrawn: in the
 clean-clone CI run with it, the macro's operating point at slow failed under KLU (wake, and the
-model's drive runs), so the signed head source keeps one instance a side.
+model's drive runs). With the solver pivot of benches/macro_fixture.spice (pivrel 0.1, doc/design-notes.md)
+the slow operating point lands by gmin stepping, and the split is signed (qvco_core SIGNOFF PASS; wake at
+slow 126.84 ns and the model at slow on the macro with the band driver).
 
 | seed | tank lag before (deg) | tank lag after (deg) |
 |---|---|---|
