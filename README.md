@@ -72,13 +72,12 @@ means that everything that failed is on signoff/pending.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-25 12:11 (`.ci/run` on commit 9423cc2:
-`make test`, both configurations, typ / slow / fast corners, 10 fixed mismatch seeds); the transistor
-figures other than the function row's swing, now read from the settled levels, are the same as those
-of the morning's run to the last digit shown, and the model's differ in the last digit, as its
-comparison runs were cut from 24 to 16 ns. The core (qvco_core: pairs, coupling,
+The figures below come from the clean-clone CI run of 2026-12-25 16:17 (`.ci/run` on commit 83fa215:
+`make test`, both configurations, typ / slow / fast corners, 10 fixed mismatch seeds), the first with
+the band driver (bankdrv: the bank switches' gate level from two NMOS Vgs, not from VDD), the solver
+pivot of the macro's fixture and the head mirror's outputs as eight instances a side. The core (qvco_core: pairs, coupling,
 varactors, bank, head source) is the **extracted layout** (Magic, capacitance only, its fingers
-grouped as the schematic's instances); the buffers, the detector and the sequencer's cells are
+grouped as the schematic's instances); the buffers, the detector, the band driver and the sequencer's cells are
 **schematic** (not drawn), and the inductors are the lumped ind_q10. signoff labels every row "on the
 schematic" for that reason. Phase noise is an **estimate from the model** (model/, doc/model.md), whose
 parameters come from block simulations of the same netlists at each corner; the sequencer's rows come
@@ -86,44 +85,45 @@ from its **Icarus** benches and the **stock OpenROAD flow**. The datasheet is do
 
 | row | limit | typ | slow | fast | source | state |
 |---|---|---|---|---|---|---|
-| phase_error: Q lag at the outputs, code 4, Vtune 0.2 / 0.6 / 1.0 V | 87 to 93 deg | 89.97 / 90.21 / 90.21 | 90.11 / 90.24 / 90.42 | 89.87 / 90.18 / 90.09 | transistors | met |
-| phase_error_mismatch: 10 seeds, Vtune 0.6 V | 87 to 93 deg | 86.82 to 92.03 (sigma 1.80; tanks 1.32) | | | transistors | **missed** by 0.18 deg on one seed, pending |
-| mismatch sweep (`make mismatch`, 100 seeds a corner, outside CI, 2026-12-24 15:13, doc/mismatch.md) | 87 to 93 deg | 84.18 to 97.93 (sigma 2.85; tanks 2.52), 32 seeds outside | 84.58 to 97.31 (sigma 2.76; tanks 2.22), 27 outside | | transistors | **missed** (design run, no locked row) |
-| band_coverage: best code's margin to 2400 and 2483.5 MHz | >= 0 MHz | 31.9 (code 4) | 34.4 (code 4) | 28.8 (code 6) | transistors | met |
-| pushing: largest neighbour slope, 1.08 to 1.32 V | <= 5 MHz/V | 6.69 | 9.93 | 4.14 | transistors | **missed**, pending |
-| wake_time: WAKE to 90% amplitude and 90 +- 5 deg | <= 300 ns | 125.5 | 125.9 | 94.0 | transistors, wake_seq in Icarus | met |
-| function: output swing from the settled high and low levels, over 2 VDD (peak-to-peak, overshoot included, beside it) | >= 0.8 | 0.999 (1.077) | 1.005 (1.097) | 1.000 (1.045) | transistors | met |
-| function_typ: frequency after wake, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2442.1 | | | transistors | met (typ row) |
-| supply_current: running, 1.2 V | <= 8 mA | 5.82 | | | transistors | met (typ row) |
+| phase_error: Q lag at the outputs, code 4, Vtune 0.2 / 0.6 / 1.0 V | 87 to 93 deg | 90.00 / 90.22 / 90.21 | 90.13 / 90.26 / 90.44 | 89.89 / 90.18 / 90.09 | transistors | met |
+| phase_error_mismatch: 10 seeds, Vtune 0.6 V | 87 to 93 deg | 85.70 to 92.12 (sigma 2.42; tanks 86.55 to 93.09), 2 seeds outside | | | transistors | **missed**, pending |
+| mismatch sweep (`make mismatch`, 100 seeds a corner, outside CI, 2026-12-24 15:13, doc/mismatch.md; the core before the band driver and the head mirror split) | 87 to 93 deg | 84.18 to 97.93 (sigma 2.85; tanks 2.52), 32 seeds outside | 84.58 to 97.31 (sigma 2.76; tanks 2.22), 27 outside | | transistors | **missed** (design run, no locked row) |
+| band_coverage: best code's margin to 2400 and 2483.5 MHz | >= 0 MHz | 35.2 (code 5) | 37.0 (code 4) | 32.6 (code 6) | transistors | met |
+| pushing: largest neighbour slope, 1.08 to 1.32 V | <= 5 MHz/V | 4.39 | 6.05 | 3.38 | transistors | **missed** at slow, pending |
+| wake_time: WAKE to 90% amplitude and 90 +- 5 deg | <= 300 ns | 94.5 | 126.8 | 94.4 | transistors, wake_seq in Icarus | met |
+| function: output swing from the settled high and low levels, over 2 VDD (peak-to-peak, overshoot included, beside it) | >= 0.8 | 0.999 (1.076) | 1.007 (1.095) | 1.000 (1.044) | transistors | met |
+| function_typ: frequency after wake, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2444.0 | | | transistors | met (typ row) |
+| supply_current: running, 1.2 V | <= 8 mA | 5.84 | | | transistors | met (typ row) |
 | idle_current: disabled, reference powered | <= 2 uA | | | 1.43 | transistors | met (fast row) |
 | buffer_stability: self-bias loop phase margin | >= 60 deg | 88.1 | 89.4 | 87.7 | transistors | met |
-| phase_noise: at 1 MHz offset | <= -106 dBc/Hz | -120.0 | -120.4 | -119.6 | model (estimate) | met |
-| phase_noise_stretch: at 1 MHz offset | <= -114 dBc/Hz | -120.0 | | | model (estimate) | met (stretch, typ) |
-| model_frequency: the model's largest error over seven points (codes 0, 4, 7; Vtune 0.2, 1.0 V and code 4 at 0.6 V) | <= 1% | 0.429 | 0.319 | 0.394 | model against transistors | met |
+| phase_noise: at 1 MHz offset | <= -106 dBc/Hz | -119.8 | -120.2 | -119.5 | model (estimate) | met |
+| phase_noise_stretch: at 1 MHz offset | <= -114 dBc/Hz | -119.8 | | | model (estimate) | met (stretch, typ) |
+| model_frequency: the model's largest error over seven points (codes 0, 4, 7; Vtune 0.2, 1.0 V and code 4 at 0.6 V) | <= 1% | 0.428 | 0.420 | 0.393 | model against transistors | met |
 | seq_bench: failures of the self-checking bench | 0 | 0 (162,818 checks) | | | Icarus | met |
 | seq_reset: unknown outputs after reset | 0 | 0 | | | Icarus | met |
 | seq_routed: violations after routing | 0 | 0 (13 density markers, not counted: see below) | | | OpenROAD flow, kit's KLayout deck | met |
 | seq_setup_slow / seq_hold_slow: 5% derate | >= 0 ns | 13.349 / 0.434 | | | OpenROAD flow, slow Liberty | met |
 | seq_setup_fast / seq_hold_fast: 5% derate | >= 0 ns | 14.530 / 0.092 | | | OpenROAD flow, fast Liberty | met |
 
-The model also prints its quadrature spread from the instance kinds' C draws: 1.90 deg at typ for the
+The model also prints its quadrature spread from the instance kinds' C draws: 1.86 deg at typ for the
 tanks, against 2.52 deg from `make mismatch` (doc/model.md, section 4). `make isf-check` (typ,
 2026-12-25) put the ISF of 16 charge injections beside the model's: Gamma_rms 0.713 against 0.719. The
 kit's KLayout deck leaves 13 markers on the sequencer's 140 um block, all of them global density and
 window coverage rules (AFil, GFil, M1 to M5 .j/.k and Fil.h/.k) that the chip's fill must meet; they
 are printed as density_markers and left out of drc_violations (doc/design-notes.md). Four planted faults
 are caught: the buffer's start-up leak on the enable (idle_current), the swapped pair well (LVS, in
-qvco_core), the decimal slip in one tank node's wire estimate (model_frequency: 1.48 to 2.09%), and
+qvco_core), the decimal slip in one tank node's wire estimate (model_frequency: 1.66 to 2.07%), and
 the sequencer's release from the first synchroniser stage (seq_bench: 1992 failures).
 
-Printed for review by the same run: the tank lag (q_lag_tank_deg) 89.83 to 90.28 deg over the nine
-corner runs; the wells' worst forward bias 0.22 / 0.22 / 0.22 V (typ / slow / fast, under 0.3 V, DR-13);
-tank amplitude 0.72 / 0.70 / 0.74 V differential peak at Vtune 0.6 V; every quad run starts with Q
-leading by about 100 deg and ends lagging by 90; in the wake bench READY comes 30.7 / 30.3 / 31.0 ns
+Printed for review by the same run: the tank lag (q_lag_tank_deg) 89.85 to 90.29 deg over the nine
+corner runs; the wells' worst forward bias 0.22 / 0.21 / 0.22 V (typ / slow / fast, under 0.3 V, DR-13);
+tank amplitude 0.71 / 0.68 / 0.73 V differential peak at Vtune 0.6 V; every quad run starts with Q
+leading by about 100 deg and ends lagging by 90; in the wake bench READY comes 30.5 / 29.3 / 30.6 ns
 after the outputs are valid quadrature (ready_margin_ns), no time with all four outputs high
-(all_high_ns 0), t_head90_ns 71 / 76 / 66, amp_at_flag 0.84 / 0.95 / 0.82; push prints each plateau's
-drift, at most 0.05 MHz; band prints its best margin with a spare code on either side (codes 1 to 6),
-31.9 / 34.4 / 28.8 MHz, and 25.9 MHz or more at the four crossings (doc/crossings.md).
+(all_high_ns 0), t_head90_ns 73 / 73 / 68, amp_at_flag 0.92 / 1.07 / 0.63; push prints each plateau's
+drift, at most 0.06 MHz; band prints its best margin with a spare code on either side (codes 1 to 6),
+35.2 / 37.0 / 32.6 MHz; the crossings (doc/crossings.md, 25.9 MHz or more at the four crossings) were
+recorded before the band driver and not rerun.
 
 The drawn core (`signoff run signoff/qvco_core.toml`): DRC and LVS clean, 39,805 um2 (budget 40,000),
 its own row core_oscillates (I tank differential peak-to-peak on the extracted core), the planted
@@ -148,3 +148,4 @@ design runs: doc/mismatch.md, doc/mismatch_groups.md (the spread by group), doc/
 | 2026-12-24, KLU solver, shorter wake and band runs, configurations side by side (no circuit change) | 1798 s (30.0 min) on 8 cores, within the 30-minute aim by 2 s: the macro's spec check 1757 s (signoff starts the runs in the rows' order, so the wake runs begin about 900 s in and end last), qvco_core's 205 s beside it; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (8 of 19 spec rows met, the figures of run klu1); qvco_core SIGNOFF PASS |
 | 2026-12-25, the model, the sequencer's sign-off and the datasheet | 2660 s (44.3 min) on 8 cores, over the 30-minute aim; summed CPU time of make test 18,171 s (303 CPU-minutes: 18,075 s user, 96 s system), over the 200 CPU-minutes that a 2-core runner can pay in 100 minutes. Cause: the model bench, started last in the rows' order, runs three ngspice processes for 7 to 8 minutes a corner (about 18 CPU-minutes a corner), and its planted fault runs it again at every corner (faults check 620 s): about 110 CPU-minutes and the last 25 minutes of the wall time; the macro's spec check took 1981 s, qvco_core's 269 s. An earlier clean-clone run of this landing's circuits took 2603 s and 288 CPU-minutes with the same figures; no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (17 of 19 spec rows met: phase_error_mismatch and pushing pending), faults 3 of 3 caught; qvco_core SIGNOFF PASS (its layout fault caught) |
 | 2026-12-25, the quadrature spread by group, the finger-by-finger check, the settled swing (RC-7); no circuit change signed | 2580 s (43.0 min) on 8 cores, over the 30-minute aim; summed CPU time of make test 17,961 s (299 CPU-minutes: 17,866 s user, 95 s system), over the 200 CPU-minutes. Cause as at the last landing: the spec check (1994 s) and the faults check (534 s, the model's planted fault rerunning the model bench at three corners); with the model's comparison runs cut from 24 to 16 ns the wall time fell 80 s and the faults check 86 s from the last landing, and the CPU time 210 s (the runs were not timed apart). The first clean-clone run of this landing (commit 3d404fc, the head mirror split into eight instances a side) failed: the macro's slow operating point did not land under KLU in wake and the model's drive run; the split was withdrawn | berthquad SIGNOFF OPEN (17 of 19 spec rows met: phase_error_mismatch and pushing pending), faults 3 of 3 caught; qvco_core SIGNOFF PASS (its layout fault caught) |
+| 2026-12-25, the band driver, the solver pivot, the head mirror split signed again | 2593 s (43.2 min) on 8 cores, over the 30-minute aim; summed CPU time of make test 17,429 s (290 CPU-minutes: 17,336 s user, 93 s system), over the 200 CPU-minutes. Cause as at the last landing: the spec check (2052 s) and the faults check (487 s, the model's planted fault rerunning the model bench at three corners). The first clean-clone run of this landing (commit 3045627, the band driver and the pivot without the split) was green in 3098 s and 18,335 CPU-s while design runs shared the machine; its figures lie within 0.005 deg, 0.016 MHz, 0.011 MHz/V and 0.005 ns of these, except phase_error_mismatch (84.13 to 93.86 deg, 3 outside: the split's instances move which draw falls where); no lock beside the clean clone, so none compared | berthquad SIGNOFF OPEN (17 of 19 spec rows met: phase_error_mismatch and pushing at slow pending), faults 3 of 3 caught; qvco_core SIGNOFF PASS (its layout fault caught) |

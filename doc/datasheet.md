@@ -97,26 +97,26 @@ combine them at their extremes.
 Every row of the specification is judged by `signoff run signoff/berthquad.toml` at the three corners
 of section 3. The table below gives each figure with its source: the transistors with the extracted
 core (Magic, capacitance only) and the schematic buffers, detector and sequencer cells; the model
-(an estimate, section 6); or the sequencer's own Icarus benches and flow. The run is the clean-clone CI run of 2026-12-25 (`.ci/run`, `make test`, SIGNOFF OPEN with
-phase_error_mismatch and pushing open), whose spec/values.csv and waveforms also drew the curves
+(an estimate, section 6); or the sequencer's own Icarus benches and flow. The run is the clean-clone CI run of 2026-12-25 16:17 on commit 83fa215 (`.ci/run`, `make test`,
+SIGNOFF OPEN with phase_error_mismatch and pushing open), whose spec/values.csv and waveforms also drew the curves
 below (`make datasheet RUNS=<that run's build/signoff/berthquad>`). signoff labels the transistor
 and model rows "on the schematic" because the buffers and the detector are not drawn.
 
 | row | limit | typ | slow | fast | source |
 |---|---|---|---|---|---|
-| phase_error: Q lag at the outputs, code 4, Vtune 0.2 / 0.6 / 1.0 V | 87 to 93 deg | 89.97 / 90.21 / 90.21 | 90.11 / 90.24 / 90.42 | 89.87 / 90.18 / 90.09 | transistors |
-| phase_error_mismatch: 10 seeds, Vtune 0.6 V | 87 to 93 deg | 86.82 to 92.03 | | | transistors, not met |
-| band_coverage: best code's margin to 2400 and 2483.5 MHz | >= 0 MHz | 31.9 (code 4) | 34.4 (code 4) | 28.8 (code 6) | transistors |
-| pushing: 1.08 to 1.32 V, code 4, Vtune 0.6 V | <= 5 MHz/V | 6.69 | 9.93 | 4.14 | transistors, not met |
-| wake_time: WAKE to 90% amplitude and 90 +- 5 deg | <= 300 ns | 125.5 | 125.9 | 94.0 | transistors, wake_seq in Icarus |
-| function: output swing, differential pp over 2 VDD | >= 0.8 | 1.08 | 1.10 | 1.04 | transistors |
-| function_typ: frequency after wake, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2442.1 | | | transistors |
-| supply_current: running, 1.2 V | <= 8 mA | 5.82 | | | transistors |
+| phase_error: Q lag at the outputs, code 4, Vtune 0.2 / 0.6 / 1.0 V | 87 to 93 deg | 90.00 / 90.22 / 90.21 | 90.13 / 90.26 / 90.44 | 89.89 / 90.18 / 90.09 | transistors |
+| phase_error_mismatch: 10 seeds, Vtune 0.6 V | 87 to 93 deg | 85.70 to 92.12 (2 outside) | | | transistors, not met |
+| band_coverage: best code's margin to 2400 and 2483.5 MHz | >= 0 MHz | 35.2 (code 5) | 37.0 (code 4) | 32.6 (code 6) | transistors |
+| pushing: 1.08 to 1.32 V, code 4, Vtune 0.6 V | <= 5 MHz/V | 4.39 | 6.05 | 3.38 | transistors, not met at slow |
+| wake_time: WAKE to 90% amplitude and 90 +- 5 deg | <= 300 ns | 94.5 | 126.8 | 94.4 | transistors, wake_seq in Icarus |
+| function: output swing from the settled levels over 2 VDD (peak-to-peak beside it) | >= 0.8 | 0.999 (1.076) | 1.007 (1.095) | 1.000 (1.044) | transistors |
+| function_typ: frequency after wake, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2444.0 | | | transistors |
+| supply_current: running, 1.2 V | <= 8 mA | 5.84 | | | transistors |
 | idle_current: disabled, reference powered, 85 C | <= 2 uA | | | 1.43 | transistors |
 | buffer_stability: self-bias loop phase margin | >= 60 deg | 88.1 | 89.4 | 87.7 | transistors (buffer schematic) |
-| phase_noise: at 1 MHz offset | <= -106 dBc/Hz | -120.0 | -120.3 | -119.6 | model (estimate) |
-| phase_noise_stretch: at 1 MHz offset, typ | <= -114 dBc/Hz | -120.0 | | | model (estimate) |
-| model_frequency: largest error against the transistors, seven points | <= 1% | 0.442 | 0.341 | 0.398 | model against transistors |
+| phase_noise: at 1 MHz offset | <= -106 dBc/Hz | -119.8 | -120.2 | -119.5 | model (estimate) |
+| phase_noise_stretch: at 1 MHz offset, typ | <= -114 dBc/Hz | -119.8 | | | model (estimate) |
+| model_frequency: largest error against the transistors, seven points | <= 1% | 0.428 | 0.420 | 0.393 | model against transistors |
 | seq_bench: failures of the self-checking bench | 0 | 0 (162,818 checks) | | | Icarus |
 | seq_reset: unknown outputs after reset | 0 | 0 | | | Icarus |
 | seq_routed: violations after routing | 0 | 0 | | | OpenROAD flow, kit's KLayout deck |
@@ -131,7 +131,9 @@ and 144.72 / 144.67 fF (IN / QN).
 
 The band is covered by codes 4 and 5 at typ, and the band bench picks the code with the largest
 margin at each corner. The design sweep `make tuning` (doc/tuning.md, typ, the whole macro on the
-extracted core, 2026-12-25) gives the frequency against Vtune for every code. The tuning gain runs from -105 to
+extracted core, 2026-12-25, before the band driver: its switches then took their gate from VDD; it
+was not rerun, and the band rows of section 4 are the current figures) gives the frequency against
+Vtune for every code. The tuning gain runs from -105 to
 -361 MHz/V and is steepest between 0.4 and 0.6 V.
 
 ![frequency against Vtune](tuning.png)
@@ -142,13 +144,13 @@ A supply tone of amplitude a at an offset f_m modulates the frequency by K_push 
 at 20 log10(K_push a / (2 f_m)) dBc on either side of the carrier. The table below applies the
 pushing figure of each corner of section 4 (doc/ripple.md, `make datasheet`). It holds while the
 modulation index K_push a / f_m is well under 1, so the 10 mV, 100 kHz column overstates the sideband
-(index 0.99 at slow).
+(index 0.61 at slow).
 
 | corner | pushing (MHz/V) | 1 mV at 100 kHz | 1 mV at 1 MHz | 10 mV at 100 kHz | 10 mV at 1 MHz |
 |---|---|---|---|---|---|
-| typ | 6.69 | -29.5 | -49.5 | -9.5 | -29.5 |
-| slow | 9.93 | -26.1 | -46.1 | -6.1 | -26.1 |
-| fast | 4.14 | -33.7 | -53.7 | -13.7 | -33.7 |
+| typ | 4.39 | -33.2 | -53.2 | -13.2 | -33.2 |
+| slow | 6.05 | -30.4 | -50.4 | -10.4 | -30.4 |
+| fast | 3.38 | -35.5 | -55.5 | -15.5 | -35.5 |
 
 ## 6. Phase noise
 
@@ -160,8 +162,8 @@ noise density from .noise at the operating point of the extracted core, and divi
 corner is not shown. `make isf-check` compared its ISF with 16 charge injections into the transistors
 at typ: Gamma_rms 0.713 measured against 0.719 from the model (doc/model.md, section 5).
 
-At typ the pair devices give 37.5% of the noise at 1 MHz, the head source 32.8% and the inductors'
-loss with the other stationary sources 29.7%.
+At typ the pair devices give 37.8% of the noise at 1 MHz, the head source 32.0% and the inductors'
+loss with the other stationary sources 30.2% (the model's noise groups in the run of section 4).
 
 ![phase noise](phase_noise.png)
 
@@ -230,13 +232,14 @@ The rows below are measured and missed. They stay on signoff/pending with their 
 
 | row | limit | best figure | why |
 |---|---|---|---|
-| phase_error_mismatch | 87 to 93 deg, 10 seeds | 86.82 deg on seed 1 (typ); over 100 seeds sigma 2.85 deg at typ and 2.76 at slow, 32 and 27 seeds outside | the kit's per-instance length draw and the threshold draw of the pair and varactor instances move the tank C by more than the lock can hold (section 7); three recorded attempts in doc/design-notes.md |
-| pushing | at most 5 MHz/V | 4.14 at fast, 6.69 at typ, 9.93 at slow | the head current rises 5.0 to 6.7% over 1.08 to 1.32 V (section 2), mostly through the IREF pin, which follows the supply; three head sources that hold the pin at a ground-referenced level were run and none reached 5 MHz/V at slow (doc/design-notes.md) |
+| phase_error_mismatch | 87 to 93 deg, 10 seeds | 85.70 to 92.12 deg, 2 of 10 outside (typ; the seeds' draws fall on other instances as instances are added); over 100 seeds (the core before the band driver and the head mirror split) sigma 2.85 deg at typ and 2.76 at slow, 32 and 27 seeds outside | the kit's per-instance length draw and the threshold draw of the pair and varactor instances move the tank C by more than the lock can hold (section 7); three recorded attempts in doc/design-notes.md |
+| pushing | at most 5 MHz/V | 3.38 at fast and 4.39 at typ (met); 6.05 at slow | every term acts through the tank amplitude; the band driver removed the band switch's term (9.93 / 6.69 / 4.14 before); what is left at slow is the head current through the IREF pin, which follows the supply (section 2); three head sources that hold the pin at a ground-referenced level were run and none is signed (doc/design-notes.md) |
 
 Two requirements of the specification are also open. The cores are drawn as mirror images, not with a
-common centroid, so a linear gradient across the core acts between I and Q; a first interleaved
-drawing is DRC and LVS clean but takes 61,053 um2 and adds about 105 fF of wiring a tank node, and is
-not signed (section 10). The n-well junction of
+common centroid, so a linear gradient across the core acts between I and Q; two interleaved
+drawings are DRC and LVS clean but take 61,053 and 49,672 um2 (goal 40,000); the second matches the
+tank wiring I against Q within 0.1 fF but carries 248 fF a node and moves the lag to 97.5 deg, and
+neither is signed (section 10). The n-well junction of
 the pair wells is not in the extracted netlist, because signoff refuses the kit's ddnwpsub in a cell
 netlist; `make wells` (quad at typ with the junction at 0.5, 1 and 2 times the drawn area) stands in
 and is recorded in doc/design-notes.md.

@@ -727,7 +727,8 @@ benches/measure.py's push.
   held at VSS. benches/bankdrv.sp: VBH 0.916 / 0.860 / 0.837 V at 1.08 V, moving 25 / 26 / 34 mV over
   1.08 to 1.32 V (slow / typ / fast), against the 240 mV the gates moved before. The switch keeps about
   the gate drive it had at slow and 1.08 V (0.92 against 1.08 V); at typ and fast it has less than it
-  had, so the on switch's loss rises there (not yet measured on the band rows).
+  had, so the on switch's loss rises there; the band rows hold (CI of 2026-12-25 16:17: margins 35.2 / 37.0 /
+  32.6 MHz at typ / slow / fast, against 31.9 / 34.4 / 28.8 before), as do wake, idle and the model.
 - **Pushing with bankdrv** (scratch copies of the push deck with a first cut of the driver, extracted
   core, build/work/push/vP_*): slow -0.36 / -0.28 / -0.29 / -0.30 MHz a step (6.04 MHz/V, against
   9.93), typ -0.26 / -0.23 / -0.24 / -0.25 (4.38, against 6.69), fast -0.20 / -0.17 / -0.16 / -0.17
