@@ -7,8 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {bankdrv: band switch gate drivers, high level from two NMOS Vgs, not from VDD} 0 -400 0 0 0.25 0.25 {}
-T {The bank's on switch takes its gate from this level: its on-resistance, the bank's loss and the tank's amplitude no longer follow the supply (pushing).} 0 -360 0 0 0.2 0.2 {}
+T {bankdrv: band switch gate drivers at two NMOS Vgs} 0 -400 0 0 0.25 0.25 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=EN}
@@ -24,13 +23,13 @@ C {lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=VBH}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {M1: about 20 uA, a copy of the buffers' constant-gm PMOS (BP)} 270 -70 0 0 0.2 0.2 {}
+T {M1: copy of the buffers' constant-gm PMOS (BP): 14 / 20 / 29 uA (slow / typ / fast)} 270 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 0 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 30 0 1 {name=l5 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 830 0 0 0 {name=l6 sig_type=std_logic lab=VBH}
 C {lab_pin.sym} 870 -30 0 1 {name=l7 sig_type=std_logic lab=VBH}
 C {lab_pin.sym} 870 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {M2: upper diode; two NMOS Vgs put VBH near 0.98 / 0.86 / 0.75 V (slow / typ / fast)} 920 -70 0 0 0.2 0.2 {}
+T {M2: upper diode; VBH 0.92 / 0.86 / 0.84 V, not following VDD, so the switches' loss and the tank's amplitude do not (pushing)} 920 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 0 0 0 {name=l10 sig_type=std_logic lab=N1}
